@@ -4,14 +4,14 @@
 
 CONFIG  := signoff/jiant.toml
 CONFIGS := signoff/jiant.toml signoff/jiant_core.toml
-BENCHES := ac noise wake leak function cmfb startup
+BENCHES := ac noise wake leak function cmfb startup model
 CORNERS := typical slow fast
 
 PDK_ROOT   ?= /opt/pdk
 PYTHON_EXE ?= python3
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all typical check test signoff layout picture op crossed lock clean results
+.PHONY: all typical check test signoff layout picture op crossed lock clean results model-params plots datasheet
 
 all: typical
 
@@ -46,7 +46,7 @@ layout:
 	@test -s build/layout/lnta_core.gds || { tail -20 build/layout/lnta_core.log; exit 1; }
 
 # Saturation margin of every core device at each corner
-op:
+op: layout
 	@mkdir -p build
 	@echo "# make op: signoff sim $(CONFIG) op, core extracted, Vds - Vdsat in mV" > build/op_margins.txt
 	@for corner in $(CORNERS); do \
@@ -75,3 +75,21 @@ results:
 # ranges that no locked corner covers; the figures go to doc/crossed_corners.txt
 crossed: layout
 	tools/crossed.sh doc/crossed_corners.txt
+
+# Model parameters of each corner from the last sign-off run
+RUN := build/signoff/jiant
+model-params:
+	@for corner in $(CORNERS); do \
+		test -s $(RUN)/spec/model/$$corner/lnta.params || { echo "no fitted parameters for $$corner in $(RUN)"; exit 1; }; \
+		cp $(RUN)/spec/model/$$corner/lnta.params model/params/$$corner.params; \
+	done
+
+# Datasheet curves from the model bench's transistor runs of the last sign-off run
+plots:
+	tclsh tools/datasheet_plots.tcl $(RUN) doc/plots
+
+# Datasheet tables from the last sign-off run and the committed parameters
+datasheet:
+	tclsh tools/results_table.tcl --datasheet doc/datasheet.rst $(RUN)/spec/values.csv \
+		signoff/jiant.limits.toml signoff/jiant.toml
+	tclsh tools/model_table.tcl doc/datasheet.rst model/params

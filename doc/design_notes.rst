@@ -745,3 +745,117 @@ instead of alike; the reference current still meets its row (13.6 uA at
 fast, startup bench). A lower casref would give XMC1 its margin at fast but
 take it from M1 at ss, 105 C (22 mV). No row covers these devices, and this
 is not fixed here.
+
+13. Real-number model
+=====================
+
+13.1 High-pass corner read from the magnitude
+---------------------------------------------
+
+The first fit took the mid-band gain and both corners from the magnitude
+of the differential transconductance alone, by least squares on
+1 / abs(G)^2. It put the high-pass corner at 7.1 MHz (typical, extracted
+core), whose phase lead of 4 degrees at 100 MHz the transistors do not
+show. The magnitude moves by less than 0.01 dB for such a corner, so it
+cannot read it. The high-pass corner now comes from the phase, together
+with the delay. A common fit with a delay for each output then gave outn
+-0.6 ps, and -5.9 ps on the planted-fault netlist, which a causal model
+cannot have (review case M1). Each output is now fitted on its own: at
+typical 10.9 and 18.6 MHz, 1.49 and 1.89 GHz, 19.2 and 18.2 ps, within
+0.13 dB and 0.25 degree from 0.1 to 1 GHz.
+
+13.2 Third-order products disagree with the compression
+--------------------------------------------------------
+
+Two tones at 480 and 520 MHz on the extracted core at typical gave the
+following (model fit decks run by hand, windows of whole periods).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 26 26
+
+   * - Each tone at the source
+     - Tone gain against small-signal
+     - abs(cubic) from the products
+     - Intercept, available power
+   * - 25 mV
+     - -0.09 dB
+     - 3.5 to 3.9 /V^2
+     - 5.8 to 6.2 dBm
+   * - 50 mV
+     - -0.4 dB
+     - 2.1 to 2.6 /V^2
+     - 7.5 to 8.4 dBm
+   * - 100 mV
+     - -1.7 dB
+     - 4.1 to 4.5 /V^2
+     - 5.1 to 5.5 dBm
+
+The tones' own gain falls with the square of their amplitude, as a cubic
+would make it, but by about ten times what the products' cubic gives, and
+the lower and upper products differ by up to 2.5 times in size and
+disagree in phase. The compression, then, is mostly not the memoryless
+cubic that makes the products. An operating point that moves with the
+rectified signal is a likely cause; it was not isolated here. With 40 ns
+windows from 15 ns the
+products also moved by 25 percent with the window, so the run was
+lengthened to 80 ns and the window set from 30 to 80 ns. The fit takes
+the size of the cubic from the products at 50 mV, the level with the
+least spread between windows, and its sign from the tones' compression.
+The model so reproduces the intercept but not the large-signal gain
+compression, which the datasheet says.
+
+13.3 Operating-point probes kept the old fingers
+-------------------------------------------------
+
+The op bench reads each core margin from a probe unit whose fingers must
+match the drawn unit. When the fingers were widened (12.3), the probes of
+MN1, MN1C, MP1 and MP_T kept their 3 um and 5 um fingers. The probes now
+match the core (16, 8, 16 and 88 fingers). At slow with 30 samples the
+saturation row still reads 1.8 mV (XMN_LSM, whose probe was right), and
+the margins of the four devices moved by at most 7 mV (``make op``,
+doc/op_margins.txt). MP_T at ss, 1.08 V and 105 C reads -5.8 mV instead
+of -6.0 mV.
+
+13.4 Planted slip in the common-source stage
+--------------------------------------------
+
+The model's planted fault draws and netlists MN1 at 0.26 um while its bias
+replica keeps 0.13 um. LVS still passes, because schematic and layout
+agree. At slow the ac bench then reads S11 of -8.6 dB, 5.5 dB of gain
+imbalance and 16 degrees of phase imbalance, while the smallest
+transconductance rises to 46.7 mS (``signoff sim signoff/jiant.toml ac
+--corner slow --samples 0`` on a patched copy). Its [[fault]] entry
+names row s11.
+
+The model bench on the patched copy at typical (``signoff sim ... model
+--corner typical``, fitted again by hand after the changes of 13.1 and
+review case M2) moves the model's figures as below. The model still
+follows its own transistors (gm_err_db 0.036), because it is fitted to
+them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure at typical
+     - Without the slip
+     - With the slip
+   * - Transconductance at 500 MHz (transistors)
+     - 50.1 mS
+     - 65.5 mS
+   * - gain_p, gain_n
+     - 52.4, 52.2 mS
+     - 52.6, 83.4 mS
+   * - c_in
+     - 1.88 pF
+     - 2.53 pF
+   * - i_on
+     - 6.2 mA
+     - 12.2 mA
+   * - wake_tau
+     - 167 ns
+     - 552 ns
+   * - iip3_dbm (model)
+     - 7.5 dBm
+     - 2.9 dBm

@@ -400,3 +400,87 @@ locked corners and both hot crossings), its input range sound, the supply
 ramp start-up sound, leakage at 2.5 uA and the new reference path's noise
 negligible. It did not check the extracted core, the function bench or
 power.
+
+6. Review of the real-number model
+==================================
+
+The model, its fit, its command bench and its planted fault were read by a
+reviewer who had no part in them, with the requirements, the plan and the
+change. The reviewer ran the fit procedures and the model in Icarus on the
+model bench's transistor data of the extracted core at typical and slow and
+of the planted-fault copy at typical, and started no circuit simulation.
+The fast corner was not checked in that reading. The findings and what was
+done about each are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 34 30 24
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - M1
+     - major
+     - A negative output delay stopped the bench. At typical delay_n was
+       5.3 ps against a common fit, and on the planted-fault netlist it came
+       out at -5.9 ps, so row model could not be measured.
+     - Each output now gets its own corners and delay (19.2 and 18.2 ps at
+       typical). Were either delay negative, both move later by the same
+       amount, which keeps the magnitudes and the imbalance.
+     - Row model; model_fit.test (delays-causal, transfer-antiphase).
+   * - M2
+     - major
+     - The noise fit stopped the bench when the noise did not rise over the
+       band (planted-fault netlist at typical, N2 = -1.6e-20).
+     - The rising part is now noise_rise, zero where the noise does not
+       rise, with the white part refitted alone.
+     - model_fit.test (noise-falling).
+   * - M3
+     - major
+     - No planted fault was shown to move a model figure, and the plan asked
+       for one that fails a row on the model's own Gm.
+     - With M1 and M2 the model fits on the planted-fault netlist, and its
+       figures move (gain_n 52.2 to 83.4 mS, c_in 1.88 to 2.53 pF, wake_tau
+       167 to 552 ns at typical). The slip raises Gm (50.1 to 65.5 mS at
+       500 MHz), so no row on the model's own Gm can fail with it. Its entry
+       names row s11, which it fails; the model's figures with and without
+       it are recorded in design note 13.4.
+     - Fault long_cs_device (row s11).
+   * - M4
+     - minor
+     - The testbench could not catch an error in the rising noise: a
+       hundredfold rise_sigma still passed.
+     - A rising-noise case measures the density near 0.9 GHz over 100
+       segments.
+     - model.test (noise-rising).
+   * - M5
+     - minor
+     - An unknown en left iin at zero.
+     - iin is NaN too, and the testbench drives en to x.
+     - model.test (tone).
+   * - M6
+     - minor
+     - One NaN sample on rfin held the outputs at NaN until en fell.
+     - An unknown input gives NaN outputs for that sample alone and leaves
+       the filter states.
+     - model.test (tone).
+   * - M7
+     - minor
+     - The datasheet gave 100 mV per tone for the cubic fit; the rig uses
+       50 mV.
+     - Corrected.
+     - Datasheet section 8.3.
+   * - M8
+     - minor
+     - Read as the pin's absolute voltage (0.38 V of bias), rfin would
+       scale the gain through the cubic.
+     - The datasheet defines rfin as the signal about the pin's bias.
+     - Datasheet section 8.1.
+
+The reading found the 500 MHz points kept out of the fit, the high-pass
+corner and the cubic's sign sound at both corners read, the model's
+transconductance within 0.02 dB of the transistors', the intercept referred
+correctly to available source power, and the Icarus runs long enough for
+the wake-up at slow.

@@ -3,9 +3,11 @@
 # results_table.tcl  README results table from a sign-off run
 # ============================================================================
 
-# Usage: tclsh tools/results_table.tcl [--readme FILE] VALUES_CSV CONFIG...
-# With --readme the table replaces the lines between the results markers of
-# FILE; otherwise it goes to standard output.
+# Usage: tclsh tools/results_table.tcl [--readme FILE | --datasheet FILE]
+#            VALUES_CSV CONFIG...
+# With --readme the Markdown table replaces the lines between the results
+# markers of FILE, with --datasheet a reStructuredText csv-table does;
+# otherwise the Markdown table goes to standard output.
 # Rows and limits come from the [[spec]] blocks of the configuration files,
 # figures from the values.csv that signoff writes beside its report. Each
 # cell holds the worst value at that corner (mismatch samples included), and
@@ -16,12 +18,14 @@ proc fail {message} {
     exit 1
 }
 
-set readme ""
-if {[lindex $argv 0] eq "--readme"} {
-    set readme [lindex $argv 1]
+set target ""
+set format markdown
+if {[lindex $argv 0] in {--readme --datasheet}} {
+    set format [expr {[lindex $argv 0] eq "--readme" ? "markdown" : "rst"}]
+    set target [lindex $argv 1]
     set argv [lrange $argv 2 end]
 }
-if {[llength $argv] < 2} {fail "usage: results_table.tcl \[--readme FILE\] VALUES_CSV CONFIG..."}
+if {[llength $argv] < 2} {fail "usage: results_table.tcl \[--readme FILE | --datasheet FILE\] VALUES_CSV CONFIG..."}
 set csv [lindex $argv 0]
 set configs [lrange $argv 1 end]
 
@@ -96,10 +100,8 @@ proc worst_of {values limit} {
     return [tcl::mathfunc::max {*}$values]
 }
 
-# Table
-set table {}
-lappend table "| Row | Limit | Unit | Typical | Slow | Fast | Netlist | Bench |"
-lappend table "|---|---|---|---|---|---|---|---|"
+# Table rows
+set lines {}
 foreach row $rows {
     set name [dict get $row name]
     set cells {}
@@ -123,21 +125,44 @@ foreach row $rows {
         set netlist "[join $extracted {, }] extracted, rest schematic"
     }
     set bench [lindex [split [dict get $row figure] .] 0]
-    lappend table "| $label | [dict get $row limit] | [dict get $row unit] | [join $cells { | }] | $netlist | $bench |"
+    # The model bench judges the real-number model, fitted to that netlist
+    if {$bench eq "model" && $netlist ne "none"} {set netlist "model, fitted to $netlist"}
+    lappend lines [list $label [dict get $row limit] [dict get $row unit] {*}$cells $netlist $bench]
 }
 
-if {$readme eq ""} {
+# Formats
+set header {Row Limit Unit Typical Slow Fast Netlist Bench}
+if {$format eq "markdown"} {
+    set table [list "| [join $header { | }] |" "|---|---|---|---|---|---|---|---|"]
+    foreach line $lines {lappend table "| [join $line { | }] |"}
+    set begin_mark "<!-- results begin"
+    set end_mark "<!-- results end -->"
+    set head_close "-->"
+} else {
+    set table [list ".. csv-table::" "   :header: \"[join $header {", "}]\"" ""]
+    foreach line $lines {lappend table "   \"[join $line {", "}]\""}
+    lappend table ""
+    set begin_mark ".. results begin"
+    set end_mark ".. results end"
+    set head_close "\n\n"
+}
+
+if {$target eq ""} {
     puts [join $table \n]
     exit 0
 }
-set handle [open $readme]
+set handle [open $target]
 set text [read $handle]
 close $handle
-set begin [string first "<!-- results begin" $text]
-set end [string first "<!-- results end -->" $text]
-if {$begin < 0 || $end < $begin} {fail "$readme has no results markers"}
-set head_end [expr {[string first "-->" $text $begin] + 3}]
-set text "[string range $text 0 [expr {$head_end - 1}]]\n[join $table \n]\n[string range $text $end end]"
-set handle [open $readme w]
+set begin [string first $begin_mark $text]
+set end [string first $end_mark $text]
+if {$begin < 0 || $end < $begin} {fail "$target has no results markers"}
+set head_end [expr {[string first $head_close $text $begin] + [string length $head_close]}]
+if {$format eq "markdown"} {
+    set text "[string range $text 0 [expr {$head_end - 1}]]\n[join $table \n]\n[string range $text $end end]"
+} else {
+    set text "[string range $text 0 [expr {$head_end - 1}]][join $table \n]\n[string range $text $end end]"
+}
+set handle [open $target w]
 puts -nonewline $handle $text
 close $handle

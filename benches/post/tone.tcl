@@ -53,10 +53,11 @@ proc tone::column {table name} {
     return [list $times $values]
 }
 
-# Single-bin Fourier amplitude
+# Single-bin Fourier phasor
 # Trapezoidal integral of x(t) exp(-j w t) over [start, stop], so the window
-# should hold a whole number of periods. Returns the peak amplitude.
-proc tone::amplitude {times values frequency start stop} {
+# should hold a whole number of periods. Returns the real and imaginary parts
+# of P, where x(t) = Re(P exp(j w t)).
+proc tone::phasor {times values frequency start stop} {
     if {$stop <= $start} {error "empty window $start to $stop"}
     if {[lindex $times 0] > $start || [lindex $times end] < $stop} {
         error "window $start to $stop lies outside the data"
@@ -87,7 +88,14 @@ proc tone::amplitude {times values frequency start stop} {
         incr count
     }
     if {$count < 8} {error "only $count steps in the window $start to $stop"}
-    return [expr {2.0 * hypot($real, $imag) / ($stop - $start)}]
+    set scale [expr {2.0 / ($stop - $start)}]
+    return [list [expr {$scale * $real}] [expr {$scale * $imag}]]
+}
+
+# Single-bin Fourier amplitude, the peak of the phasor
+proc tone::amplitude {times values frequency start stop} {
+    lassign [phasor $times $values $frequency $start $stop] real imag
+    return [expr {hypot($real, $imag)}]
 }
 
 # Mean over a window

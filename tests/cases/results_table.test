@@ -62,4 +62,28 @@ test missing-values {a missing values file fails} -body {
     exec tclsh $tool /nonexistent/values.csv $config
 } -returnCodes error -match glob -result {*no values*}
 
+test model-bench-named {a row of the model bench names the model and its netlist} -body {
+    set modelrows [makeFile "\[\[spec\]\]\nname = \"model\"\nfigure = \"model.gm_err_db\"\nmax = 0.5\nunit = \"dB\"\n" model.toml]
+    set csv [makeFile "row,where,value,unit,netlist\nmodel,typical,0.02,dB,schematic\n" values.csv]
+    lindex [split [exec tclsh $tool $csv $modelrows] \n] 2
+} -result {| model | <= 0.5 | dB | 0.02 | not run | not run | model, fitted to schematic | model |}
+
+test datasheet-table {the datasheet gets a csv-table between its markers} -body {
+    set sheet [makeFile "Intro.\n\n.. results begin: generated\n\nold table\n\n.. results end\n\nAfter.\n" sheet.rst]
+    set csv [makeFile "row,where,value,unit,netlist\ngain,typical,31,mS,schematic\nnoise,typical,4.1,dB,schematic\n" values.csv]
+    exec tclsh $tool --datasheet $sheet $csv $config
+    set handle [open $sheet]
+    set text [read $handle]
+    close $handle
+    list [string match "*old table*" $text] [string match "*.. csv-table::*" $text] \
+        [string match {*"gain", ">= 30", "mS", "31", "not run", "not run", "schematic", "ac"*} $text] \
+        [string match "*.. results end\n\nAfter.*" $text]
+} -result {0 1 1 1}
+
+test datasheet-no-markers {a datasheet without markers fails} -body {
+    set sheet [makeFile "No markers here.\n" bare.rst]
+    set csv [makeFile "row,where,value,unit,netlist\ngain,typical,31,mS,schematic\n" values.csv]
+    exec tclsh $tool --datasheet $sheet $csv $config
+} -returnCodes error -match glob -result {*no results markers*}
+
 cleanupTests

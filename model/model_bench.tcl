@@ -1,0 +1,268 @@
+#!/usr/bin/env tclsh
+# ============================================================================
+# model_bench.tcl  fit the model at one corner and compare it
+# ============================================================================
+
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+source [file join $here fit.tcl]
+source [file join $root benches post tone.tcl]
+
+proc fail {message} {
+    puts stderr "model: $message"
+    exit 1
+}
+
+# Settings of the comparison
+set compare_hz   500e6
+set tone_hz      {480e6 520e6}
+set tone_volts   0.05
+set model_volts  0.01
+set wake_hz      200e6
+set wake_edge_s  100e-9
+set band_db      1.0
+
+foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER PDK_ROOT} {
+    if {![info exists ::env($name)]} {fail "$name is not set"}
+}
+set run     $::env(SIGNOFF_DIR)
+set corner  $::env(SIGNOFF_CORNER)
+foreach path [list $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST)] {
+    if {![file exists $path]} {fail "no file $path"}
+}
+foreach tool {ngspice iverilog vvp} {
+    if {[auto_execok $tool] eq ""} {fail "$tool is not on PATH"}
+}
+
+# ----------------------------------------------------------------------------
+# Transistor simulations
+# ----------------------------------------------------------------------------
+
+set spiceinit [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]
+if {![file exists $spiceinit]} {fail "no ngspice start-up file at $spiceinit"}
+file copy -force $spiceinit [file join $run .spiceinit]
+set ::env(PDK) ihp-sg13g2
+
+# One deck of the header, the blocks, the top level and a rig; returns the log
+proc simulate {name rig} {
+    global run root
+    set deck [file join $run $name.sp]
+    set handle [open $deck w]
+    puts $handle "* Jiant model fit: $name at $::env(SIGNOFF_CORNER)"
+    puts $handle ".include $::env(SIGNOFF_HEADER)"
+    puts $handle ".include $::env(SIGNOFF_NETLIST)"
+    puts $handle ".include [file join $root cells lnta.sp]"
+    puts $handle ".include [file join $root $rig]"
+    puts $handle ".end"
+    close $handle
+
+    set start [pwd]
+    cd $run
+    set status [catch {exec ngspice -b $deck > $name.log 2>@1}]
+    cd $start
+    set handle [open [file join $run $name.log]]
+    set log [read $handle]
+    close $handle
+    if {$status} {fail "ngspice failed on $name (see $name.log)"}
+    if {[regexp -line {^\s*Error.*$} $log line]} {fail "$name: $line"}
+    return $log
+}
+
+proc figure {log name} {
+    if {![regexp -line "^\\s*$name\\s*=\\s*(\\S+)" $log -> value] || ![string is double -strict $value]} {
+        fail "no figure $name in the log"
+    }
+    return $value
+}
+
+proc table {name} {
+    global run
+    return [tone::read_table [file join $run $name]]
+}
+
+# Columns of a table as lists, by name
+proc columns {table names} {
+    set result {}
+    foreach name $names {
+        lassign [tone::column $table $name] scale values
+        lappend result $values
+    }
+    return [linsert $result 0 $scale]
+}
+
+if {[catch {
+    set log [simulate ac model/rigs/ac.sp]
+    set supply_ma [figure $log supply_ma]
+    simulate noise model/rigs/noise.sp
+    simulate tones model/rigs/tones.sp
+    set log [simulate leak benches/rigs/leak.sp]
+    set power_down_ua [figure $log ipd_ua]
+    simulate wake benches/rigs/wake.sp
+} message]} {fail $message}
+
+# ----------------------------------------------------------------------------
+# Fit
+# ----------------------------------------------------------------------------
+
+proc complex_list {res ims} {
+    set result {}
+    foreach re $res im $ims {lappend result [list $re $im]}
+    return $result
+}
+
+if {[catch {
+    # Transconductance of each output; outn is taken in antiphase. Points
+    # within 10 percent of the comparison frequency stay out of the fit, so
+    # that the comparison tests the fitted poles.
+    lassign [columns [table ac.dat] {gp_re gp_im gn_re gn_im zin_re zin_im ratio}] \
+        frequencies gp_re gp_im gn_re gn_im zin_re zin_im ratios
+    set fit_hz {}
+    set positive {}
+    set negative {}
+    foreach f $frequencies p [complex_list $gp_re $gp_im] n [complex_list $gn_re $gn_im] {
+        if {abs($f / $compare_hz - 1) < 0.1} continue
+        lappend fit_hz $f
+        lappend positive $p
+        lappend negative [fit::scale $n -1]
+    }
+    set side_p [fit::transfer $fit_hz $positive]
+    set side_n [fit::transfer $fit_hz $negative]
+    lassign [fit::causal_delays [dict get $side_p delay] [dict get $side_n delay]] \
+        delay_p delay_n delay_shift
+
+    set impedances [complex_list $zin_re $zin_im]
+    set match [fit::match $frequencies $impedances]
+
+    # Transistors at the comparison and intermodulation points
+    lassign [columns [table points.dat] {gp_re gp_im gn_re gn_im ratio}] \
+        points pp_re pp_im pn_re pn_im point_ratios
+    set point_transfer [dict create]
+    foreach f $points re_p $pp_re im_p $pp_im re_n $pn_re im_n $pn_im ratio $point_ratios {
+        set key [expr {round($f / 1e6)}]
+        dict set point_transfer $key [fit::sub [list $re_p $im_p] [list $re_n $im_n]]
+        dict set point_ratio $key $ratio
+    }
+    set compare_key [expr {round($compare_hz / 1e6)}]
+    if {![dict exists $point_transfer $compare_key]} {error "no transistor point at $compare_hz Hz"}
+    set transistor_gm [expr {[fit::magnitude [dict get $point_transfer $compare_key]] / 2.0}]
+
+    # Noise at the pin
+    lassign [columns [table noise.dat] {inoise ratio}] noise_hz densities noise_ratios
+    set noise [fit::noise $noise_hz $densities $noise_ratios]
+
+    # Third-order term from the two tones, whole periods from 30 to 80 ns
+    lassign [columns [table tones.dat] {input output}] times inputs outputs
+    lassign $tone_hz f1 f2
+    set lower_hz [expr {2 * $f1 - $f2}]
+    set upper_hz [expr {2 * $f2 - $f1}]
+    foreach name {v1 v2 y1 y2 lower upper} signal {inputs inputs outputs outputs outputs outputs} \
+            f [list $f1 $f2 $f1 $f2 $lower_hz $upper_hz] {
+        set $name [tone::phasor $times [set $signal] $f 30e-9 80e-9]
+    }
+    foreach f [list $f1 $f2 $lower_hz $upper_hz] {
+        if {![dict exists $point_transfer [expr {round($f / 1e6)}]]} {error "no transistor point at $f Hz"}
+        set h($f) [dict get $point_transfer [expr {round($f / 1e6)}]]
+    }
+    set cubic [fit::cubic_size $v1 $v2 $lower $upper $h($lower_hz) $h($upper_hz)]
+    if {[fit::compressive $v1 $v2 $y1 $y2 $h($f1) $h($f2)]} {set cubic [expr {-$cubic}]}
+
+    # Wake-up
+    lassign [columns [table wake.dat] {output}] wake_times wake_values
+    set settle [tone::settle_time $wake_times $wake_values $wake_hz $wake_edge_s $band_db]
+    set wake_tau [fit::wake_tau $settle $band_db]
+
+    set parameters [dict create \
+        gain_p        [dict get $side_p gain] \
+        gain_n        [dict get $side_n gain] \
+        delay_p       $delay_p \
+        delay_n       $delay_n \
+        f_high_pass_p [dict get $side_p f_high_pass] \
+        f_high_pass_n [dict get $side_n f_high_pass] \
+        f_low_pass_p  [dict get $side_p f_low_pass] \
+        f_low_pass_n  [dict get $side_n f_low_pass] \
+        cubic         $cubic \
+        noise_white   [dict get $noise noise_white] \
+        noise_rise    [dict get $noise noise_rise] \
+        r_in          [dict get $match r_in] \
+        c_in          [dict get $match c_in] \
+        i_on          [expr {$supply_ma * 1e-3}] \
+        i_off         [expr {$power_down_ua * 1e-6}] \
+        wake_tau      $wake_tau]
+    fit::write_parameters [file join $run lnta.params] [list \
+        "Jiant LNTA model parameters at the $corner corner" \
+        "generated by model/model_bench.tcl from ngspice runs of the extracted core"] \
+        $parameters
+} message]} {fail "fit: $message"}
+
+# ----------------------------------------------------------------------------
+# Model runs
+# ----------------------------------------------------------------------------
+
+proc model_run {name arguments} {
+    global run here
+    set image [file join $run tone_bench.vvp]
+    if {![file exists $image]} {
+        if {[catch {exec iverilog -g2012 -o $image [file join $here lnta.sv] \
+                [file join $here tone_bench.sv] 2>@1} message]} {
+            fail "iverilog: $message"
+        }
+    }
+    set out [file join $run $name.dat]
+    file delete $out
+    set status [catch {exec vvp -n $image +lnta_params=[file join $run lnta.params] \
+        +out=$out {*}$arguments 2>@1} log]
+    set handle [open [file join $run $name.log] w]
+    puts $handle $log
+    close $handle
+    if {$status || [regexp {FATAL|ERROR} $log]} {fail "model run $name failed (see $name.log)"}
+    return [tone::read_table $out]
+}
+
+if {[catch {
+    # The model settles from its enable and its high-pass zero first
+    set slowest [expr {min([dict get $parameters f_high_pass_p], [dict get $parameters f_high_pass_n])}]
+    set settle_ns [expr {1e9 * 12 * max([dict get $parameters wake_tau], 1.0 / (2 * $fit::pi * $slowest))}]
+
+    # One tone: transconductance
+    set single [model_run model_tone [list +amplitude=$model_volts +first_hz=$compare_hz \
+        +settle_ns=$settle_ns +window_ns=20]]
+    lassign [columns $single {input outp outn}] times inputs positives negatives
+    set start [lindex $times 0]
+    set stop  [expr {$start + 20e-9}]
+    set differences {}
+    foreach p $positives n $negatives {lappend differences [expr {$p - $n}]}
+    set model_gm [expr {[tone::amplitude $times $differences $compare_hz $start $stop]
+                        / (2 * [tone::amplitude $times $inputs $compare_hz $start $stop])}]
+    set error_db [expr {abs(20 * log10($model_gm / $transistor_gm))}]
+
+    # Two tones: intercept
+    set double [model_run model_tones [list +amplitude=$model_volts +first_hz=$f1 \
+        +second_hz=$f2 +settle_ns=$settle_ns +window_ns=25]]
+    lassign [columns $double {input outp outn}] times inputs positives negatives
+    set start [lindex $times 0]
+    set stop  [expr {$start + 25e-9}]
+    set differences {}
+    foreach p $positives n $negatives {lappend differences [expr {$p - $n}]}
+    set fundamental [expr {([tone::amplitude $times $differences $f1 $start $stop]
+                          + [tone::amplitude $times $differences $f2 $start $stop]) / 2}]
+    set third [expr {([tone::amplitude $times $differences $lower_hz $start $stop]
+                    + [tone::amplitude $times $differences $upper_hz $start $stop]) / 2}]
+    set intercept [fit::intercept $model_volts $fundamental $third]
+
+    # Divider to the pin from the model's own match at 500 MHz
+    set omega [expr {2 * $fit::pi * $compare_hz}]
+    set admittance [list [expr {1.0 / [dict get $parameters r_in]}] [expr {$omega * [dict get $parameters c_in]}]]
+    set impedance [fit::div {1.0 0.0} $admittance]
+    set divider [fit::magnitude [fit::div $impedance [list [expr {[lindex $impedance 0] + 50.0}] [lindex $impedance 1]]]]
+    set iip3 [fit::available_dbm $intercept $divider]
+
+    set noise_figure [fit::noise_figure_db $noise $compare_hz [dict get $point_ratio $compare_key]]
+} message]} {fail "model: $message"}
+
+puts [format "gm_transistor_ms = %.4f" [expr {1e3 * $transistor_gm}]]
+puts [format "gm_model_ms = %.4f" [expr {1e3 * $model_gm}]]
+puts [format "gm_err_db = %.4f" $error_db]
+puts [format "iip3_dbm = %.3f" $iip3]
+puts [format "nf_model_db = %.3f" $noise_figure]
+puts [format "wake_tau_ns = %.2f" [expr {1e9 * $wake_tau}]]
+puts [format "delay_shift_ps = %.2f" [expr {1e12 * $delay_shift}]]

@@ -1,0 +1,218 @@
+# ============================================================================
+# model_fit.test  known answers for the model fit
+# ============================================================================
+
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+source [file join $root model fit.tcl]
+source [file join $root benches post tone.tcl]
+
+# Band from 0.1 to 1 GHz, 40 points a decade
+proc band {} {
+    set result {}
+    for {set k 0} {$k <= 40} {incr k} {lappend result [expr {1e8 * pow(10, $k / 40.0)}]}
+    return $result
+}
+
+# Transfer of gain g, corners fl and fh, delay tau and sign
+proc synthetic {g fl fh tau sign} {
+    set shape [dict create gain [expr {$sign * $g}] f_high_pass $fl f_low_pass $fh delay $tau]
+    set result {}
+    foreach f [band] {lappend result [fit::transconductance $shape $f]}
+    return $result
+}
+
+proc near {value expected relative} {
+    expr {abs($value - $expected) <= $relative * abs($expected)}
+}
+
+# ----------------------------------------------------------------------------
+# Transconductance
+# ----------------------------------------------------------------------------
+
+test transfer-known {gain, poles and delay of a known transfer} -body {
+    set fit [fit::transfer [band] [synthetic 0.045 2e6 1.8e9 20e-12 1]]
+    list [near [dict get $fit gain] 0.045 0.005] [near [dict get $fit f_low_pass] 1.8e9 0.02] \
+         [near [dict get $fit delay] 20e-12 0.05] [near [dict get $fit f_high_pass] 2e6 0.25]
+} -result {1 1 1 1}
+
+test transfer-double {twice the transconductance fits as twice the gain} -body {
+    set one [fit::transfer [band] [synthetic 0.045 2e6 1.8e9 20e-12 1]]
+    set two [fit::transfer [band] [synthetic 0.090 2e6 1.8e9 20e-12 1]]
+    near [dict get $two gain] [expr {2 * [dict get $one gain]}] 0.001
+} -result 1
+
+test transfer-lengths {frequencies and transfers of unequal length fail} -body {
+    fit::transfer [lrange [band] 0 end-1] [synthetic 0.045 2e6 1.8e9 20e-12 1]
+} -returnCodes error -match glob -result {*differ in length*}
+
+test transfer-rising {a transfer rising with frequency has no low-pass pole} -body {
+    set rising {}
+    foreach f [band] {lappend rising [list [expr {0.04 * (1 + $f / 1e9)}] 0.0]}
+    fit::transfer [band] $rising
+} -returnCodes error -match glob -result {*no low-pass*}
+
+test transfer-antiphase {a transfer in antiphase fails} -body {
+    fit::transfer [band] [synthetic 0.043 2e6 1.8e9 10e-12 -1]
+} -returnCodes error -match glob -result {*antiphase*}
+
+test delays-causal {delays that are both positive stay, a negative one moves both} -body {
+    list [fit::causal_delays 3e-11 5e-12] [fit::causal_delays 1e-11 -4e-12] [fit::causal_delays -4e-12 1e-11]
+} -result {{3e-11 5e-12 0.0} {1.4e-11 0.0 4e-12} {0.0 1.4e-11 4e-12}}
+
+# ----------------------------------------------------------------------------
+# Match and noise
+# ----------------------------------------------------------------------------
+
+test match-known {r_in and c_in of a parallel RC} -body {
+    set impedances {}
+    foreach f [band] {
+        lappend impedances [fit::div {1.0 0.0} [list [expr {1 / 48.0}] [expr {2 * $fit::pi * $f * 1.5e-12}]]]
+    }
+    set fit [fit::match [band] $impedances]
+    list [near [dict get $fit r_in] 48.0 1e-6] [near [dict get $fit c_in] 1.5e-12 1e-6]
+} -result {1 1}
+
+# Densities at the source of a known own noise at the pin behind a divider
+proc densities {white rise frequencies ratio} {
+    set source [expr {4 * $fit::boltzmann * 290 * 50}]
+    set result {}
+    foreach f $frequencies {
+        set own [expr {$white * $white + pow($rise * $f / 1e9, 2)}]
+        lappend result [expr {sqrt($source + $own / ($ratio * $ratio))}]
+    }
+    return $result
+}
+
+test noise-known {white and rising parts of a known input noise} -body {
+    set frequencies {2e8 4e8 6e8 8e8}
+    set fit [fit::noise $frequencies [densities 0.5e-9 0.2e-9 $frequencies 0.48] {0.48 0.48 0.48 0.48}]
+    list [near [dict get $fit noise_white] 0.5e-9 1e-6] [near [dict get $fit noise_rise] 0.2e-9 1e-4]
+} -result {1 1}
+
+test noise-double {twice the own noise density fits as twice both parts} -body {
+    set frequencies {2e8 4e8 6e8 8e8}
+    set fit [fit::noise $frequencies [densities 1.0e-9 0.4e-9 $frequencies 0.48] {0.48 0.48 0.48 0.48}]
+    list [near [dict get $fit noise_white] 1.0e-9 1e-6] [near [dict get $fit noise_rise] 0.4e-9 1e-4]
+} -result {1 1}
+
+test noise-falling {noise that falls over the band has no rising part} -body {
+    set densities [lreverse [densities 0.5e-9 0.2e-9 {2e8 4e8 6e8 8e8} 0.48]]
+    set fit [fit::noise {2e8 4e8 6e8 8e8} $densities {0.48 0.48 0.48 0.48}]
+    list [dict get $fit noise_rise] [expr {[dict get $fit noise_white] > 0.5e-9}]
+} -result {0.0 1}
+
+test noise-below-source {a density below the source's own fails} -body {
+    fit::noise {2e8 4e8} {0.5e-9 0.5e-9} {0.5 0.5}
+} -returnCodes error -match glob -result {*below the source*}
+
+test noise-figure {the fitted noise gives back its noise figure} -body {
+    # own noise equal to the source's at the pin: 3.01 dB
+    set source [expr {4 * $fit::boltzmann * 290 * 50}]
+    set fit [dict create noise_white [expr {0.5 * sqrt($source)}] noise_rise 0.0]
+    format %.2f [fit::noise_figure_db $fit 5e8 0.5]
+} -result 3.01
+
+# ----------------------------------------------------------------------------
+# Third-order term and intercept
+# ----------------------------------------------------------------------------
+
+# Phasors of a cubic c at the input through transfers h_low and h_high
+proc intermodulation {c v1 v2 h_low h_high} {
+    set low  [fit::scale [fit::mul [fit::mul [fit::mul $v1 $v1] [fit::conj $v2]] $h_low] [expr {0.75 * $c}]]
+    set high [fit::scale [fit::mul [fit::mul [fit::mul $v2 $v2] [fit::conj $v1]] $h_high] [expr {0.75 * $c}]]
+    return [list $low $high]
+}
+
+test cubic-size {the size of a known cubic from both products} -body {
+    set v1 {0.02 0.01}
+    set v2 {-0.005 0.021}
+    lassign [intermodulation -2.5 $v1 $v2 {0.04 -0.01} {0.035 -0.02}] low high
+    format %.4f [fit::cubic_size $v1 $v2 $low $high {0.04 -0.01} {0.035 -0.02}]
+} -result 2.5000
+
+test cubic-size-double {twice the products give twice the cubic} -body {
+    set v1 {0.02 0.01}
+    set v2 {-0.005 0.021}
+    lassign [intermodulation 0.7 $v1 $v2 {0.04 -0.01} {0.035 -0.02}] low high
+    format %.4f [fit::cubic_size $v1 $v2 [fit::scale $low 2] [fit::scale $high 2] {0.04 -0.01} {0.035 -0.02}]
+} -result 1.4000
+
+test compressive-both-ways {tones below their small-signal gain compress, above it expand} -body {
+    set v1 {0.02 0.0}
+    set v2 {0.0 0.02}
+    set h1 {0.05 -0.01}
+    set h2 {0.048 -0.012}
+    set low1  [fit::scale [fit::mul $v1 $h1] 0.95]
+    set low2  [fit::scale [fit::mul $v2 $h2] 0.95]
+    set high1 [fit::scale [fit::mul $v1 $h1] 1.05]
+    set high2 [fit::scale [fit::mul $v2 $h2] 1.05]
+    list [fit::compressive $v1 $v2 $low1 $low2 $h1 $h2] [fit::compressive $v1 $v2 $high1 $high2 $h1 $h2]
+} -result {1 0}
+
+test intercept-known {fundamental 40 dB over the third order extrapolates tenfold} -body {
+    format %.4f [fit::intercept 0.01 1.0 1e-4]
+} -result 1.0000
+
+test intercept-missing {no intermodulation fails} -body {
+    fit::intercept 0.01 1.0 0.0
+} -returnCodes error -match glob -result {*no intermodulation*}
+
+test available-power {1 V at the pin behind a divider of one half is 10 dBm available} -body {
+    format %.3f [fit::available_dbm 1.0 0.5]
+} -result 10.000
+
+# ----------------------------------------------------------------------------
+# Wake-up and the parameter file
+# ----------------------------------------------------------------------------
+
+test wake-tau {an envelope reaching 1 dB of final at 221.9 ns has a 100 ns constant} -body {
+    format %.1f [expr {1e9 * [fit::wake_tau 221.87e-9 1.0]}]
+} -result 100.0
+
+test wake-zero {no settling time fails} -body {
+    fit::wake_tau 0 1.0
+} -returnCodes error -match glob -result {*not positive*}
+
+test parameters-garbled {a parameter that is not a number is not written} -body {
+    fit::write_parameters [file join [temporaryDirectory] garbled.params] {} {gain_p nan?}
+} -returnCodes error -match glob -result {*not a number*}
+
+# ----------------------------------------------------------------------------
+# Phasor
+# ----------------------------------------------------------------------------
+
+test phasor-phase {a cosine of known phase gives its phasor, sign included} -body {
+    set times {}
+    set values {}
+    for {set k 0} {$k <= 4000} {incr k} {
+        set t [expr {$k * 5e-12}]
+        lappend times $t
+        lappend values [expr {0.3 * cos(2 * $fit::pi * 500e6 * $t - 0.6)}]
+    }
+    lassign [tone::phasor $times $values 500e6 0 20e-9] re im
+    list [format %.4f $re] [format %.4f $im]
+} -result [list [format %.4f [expr {0.3 * cos(-0.6)}]] [format %.4f [expr {0.3 * sin(-0.6)}]]]
+
+# ----------------------------------------------------------------------------
+# Command bench
+# ----------------------------------------------------------------------------
+
+test bench-no-header {the model bench fails when its header is missing} -body {
+    set folder [file join [temporaryDirectory] bench]
+    file mkdir $folder
+    set status [catch {exec env SIGNOFF_DIR=$folder SIGNOFF_HEADER=[file join $folder none.spice] \
+        SIGNOFF_NETLIST=[file join $folder none.spice] SIGNOFF_CORNER=typical \
+        tclsh [file join $root model model_bench.tcl] 2>@1} output]
+    file delete -force $folder
+    list $status [string match "*no file*none.spice*" $output]
+} -result {1 1}
+
+test bench-no-folder {the model bench fails outside a sign-off run} -body {
+    set status [catch {exec env -u SIGNOFF_DIR tclsh [file join $root model model_bench.tcl] 2>@1} output]
+    list $status [string match "*SIGNOFF_DIR is not set*" $output]
+} -result {1 1}
+
+cleanupTests
