@@ -24,6 +24,7 @@ if {[auto_execok gnuplot] eq ""} {fail "gnuplot is not on PATH"}
 
 set corners {typical slow fast}
 set boltzmann 1.380649e-23
+set wake_hz   200e6
 set work [file join [file dirname $out] .plot_data]
 file delete -force $work
 file mkdir $work $out
@@ -70,12 +71,14 @@ if {[catch {
         }
         write_columns [file join $work nf_$corner.txt] $rows
 
-        # Wake-up, every tenth point
+        # Wake-up: the tone's amplitude over each period
         set table [tone::read_table [file join $folder wake.dat]]
         lassign [tone::column $table output] times values
         set rows {}
-        foreach {t v} [concat {*}[lmap a $times b $values {list $a $b}]] {
-            if {[incr count($corner)] % 10 == 1} {lappend rows [list [expr {$t * 1e9}] [expr {$v * 1e3}]]}
+        set period [expr {1.0 / $wake_hz}]
+        for {set start 0.0} {$start + $period <= [lindex $times end]} {set start [expr {$start + $period}]} {
+            set amplitude [tone::amplitude $times $values $wake_hz $start [expr {$start + $period}]]
+            lappend rows [list [expr {($start + $period / 2) * 1e9}] [expr {$amplitude * 1e3}]]
         }
         write_columns [file join $work wake_$corner.txt] $rows
     }
@@ -90,7 +93,7 @@ set handle [open $script w]
 puts $handle "set terminal pngcairo size 640,400 font 'Sans,10'
 set grid
 set key bottom left
-set label 1 'tools/datasheet_plots.tcl, $label' at graph 1, graph -0.16 right font 'Sans,7'
+set label 1 'tools/datasheet_plots.tcl, $label' at graph 1, graph -0.16 right font 'Sans,7' noenhanced
 set bmargin 5
 set style line 1 lc rgb '#1f4e9c' lw 2
 set style line 2 lc rgb '#2e8b3c' lw 2
@@ -102,31 +105,36 @@ set xlabel 'Frequency (GHz)'
 set ylabel 'Gm (mS)'
 set logscale x
 set xrange \[0.1:1\]
+set yrange \[25:*\]
 plot for \[c in 'typical slow fast'\] '[file join $work ac_]'.c.'.txt' using 1:2 with lines ls (c eq 'typical' ? 1 : c eq 'slow' ? 2 : 3) title c, \\
      30 with lines dt 2 lc rgb 'black' title 'limit'
 
 set output '[file join $out s11.png]'
 set title 'Input reflection S11, extracted core'
 set ylabel 'S11 (dB)'
-set key top left
+set yrange \[*:-5\]
+set key bottom right
 plot for \[c in 'typical slow fast'\] '[file join $work ac_]'.c.'.txt' using 1:3 with lines ls (c eq 'typical' ? 1 : c eq 'slow' ? 2 : 3) title c, \\
      -10 with lines dt 2 lc rgb 'black' title 'limit'
 
 set output '[file join $out nf.png]'
 set title 'Noise figure (.noise, mixer held in one phase), extracted core'
 set ylabel 'NF (dB)'
+set yrange \[2:5\]
+set key bottom left
 set xrange \[0.2:0.9\]
 unset logscale x
 plot for \[c in 'typical slow fast'\] '[file join $work nf_]'.c.'.txt' using 1:2 with lines ls (c eq 'typical' ? 1 : c eq 'slow' ? 2 : 3) title c, \\
      4.5 with lines dt 2 lc rgb 'black' title 'limit'
 
 set output '[file join $out wake.png]'
-set title 'Wake-up: differential output current, 200 MHz tone, en rising at 100 ns'
+set title 'Wake-up: output tone amplitude over each period, 200 MHz, en rising at 100 ns'
 set xlabel 'Time (ns)'
-set ylabel 'Output current (mA)'
+set ylabel 'Differential output current (mA)'
 set xrange \[0:1500\]
-set key top right
-plot for \[c in 'typical slow fast'\] '[file join $work wake_]'.c.'.txt' using 1:2 with lines ls (c eq 'typical' ? 1 : c eq 'slow' ? 2 : 3) lw 1 title c
+set yrange \[0:*\]
+set key bottom right
+plot for \[c in 'typical slow fast'\] '[file join $work wake_]'.c.'.txt' using 1:2 with lines ls (c eq 'typical' ? 1 : c eq 'slow' ? 2 : 3) title c
 "
 close $handle
 
