@@ -6,6 +6,7 @@ CONFIG  := signoff/jiant.toml
 CONFIGS := signoff/jiant.toml signoff/jiant_core.toml
 BENCHES := ac noise wake leak function cmfb startup model
 CORNERS := typical slow fast
+RUN     := build/signoff/jiant
 
 PDK_ROOT   ?= /opt/pdk
 PYTHON_EXE ?= python3
@@ -68,7 +69,7 @@ clean:
 
 # README table from the last sign-off run
 results:
-	tclsh tools/results_table.tcl --readme README.md build/signoff/jiant/spec/values.csv \
+	tclsh tools/results_table.tcl --readme README.md $(RUN)/spec/values.csv \
 		signoff/jiant.limits.toml signoff/jiant.toml
 
 # Each block's shortest bench once at the crossings of the specification's
@@ -77,16 +78,16 @@ crossed: layout
 	tools/crossed.sh doc/crossed_corners.txt
 
 # Model parameters of each corner from the last sign-off run
-RUN := build/signoff/jiant
 model-params:
 	@for corner in $(CORNERS); do \
 		test -s $(RUN)/spec/model/$$corner/lnta.params || { echo "no fitted parameters for $$corner in $(RUN)"; exit 1; }; \
 		cp $(RUN)/spec/model/$$corner/lnta.params model/params/$$corner.params; \
 	done
 
-# Datasheet curves from the model bench's transistor runs of the last sign-off run
+# Datasheet curves from the model bench's transistor runs of the last
+# sign-off run; LABEL names that run on the plots
 plots:
-	tclsh tools/datasheet_plots.tcl $(RUN) doc/plots
+	tclsh tools/datasheet_plots.tcl $(RUN) doc/plots $(if $(LABEL),"$(LABEL)")
 
 # Datasheet tables from the last sign-off run and the committed parameters
 datasheet:

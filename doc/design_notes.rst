@@ -830,7 +830,8 @@ names row s11.
 
 The model bench on the patched copy at typical (``signoff sim ... model
 --corner typical``, fitted again by hand after the changes of 13.1 and
-review case M2) moves the model's figures as below. The model still
+review case M2) moves the model's figures as below. The figures without
+the slip are those of the sign-off run of 92c1720. The model still
 follows its own transistors (gm_err_db 0.036), because it is fitted to
 them.
 
