@@ -860,3 +860,22 @@ them.
    * - iip3_dbm (model)
      - 7.5 dBm
      - 2.9 dBm
+
+13.5 Parameter file unreadable in Icarus
+----------------------------------------
+
+The model first read its parameter file into an associative array keyed
+by name, which Icarus 13 does not compile, and then compared names read
+with %s into a string, which came back empty. The names are now read into
+a fixed-width vector, compared in a case statement, and tracked in a bit
+mask, so a missing name stops the run.
+
+13.6 Noise fit stopped the bench
+--------------------------------
+
+The noise fit required the input-referred noise to rise over the band. At
+fast, and on the planted-fault netlist at typical, it falls slightly from
+0.2 to 0.45 GHz, so the whole model bench would have stopped (review case
+M2). The rising part is now zero where the least-squares fit makes it
+negative, and the white part is then the weighted mean (noise_rise 0 at
+fast in the sign-off run of 92c1720).
