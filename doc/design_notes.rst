@@ -874,8 +874,10 @@ mask, so a missing name stops the run.
 --------------------------------
 
 The noise fit required the input-referred noise to rise over the band. At
-fast, and on the planted-fault netlist at typical, it falls slightly from
-0.2 to 0.45 GHz, so the whole model bench would have stopped (review case
-M2). The rising part is now zero where the least-squares fit makes it
+fast the noise at the pin falls from 0.525 to 0.509 nV/rtHz between 0.2
+and 0.55 GHz and rises only to 0.514 nV/rtHz at 0.9 GHz, and on the
+planted-fault netlist at typical it falls over the whole band, so the
+fitted rising part came out negative and the whole model bench would have
+stopped (review case M2). The rising part is now zero where the least-squares fit makes it
 negative, and the white part is then the weighted mean (noise_rise 0 at
 fast in the sign-off run of 92c1720).
