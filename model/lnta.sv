@@ -156,6 +156,20 @@ module lnta #(
         foreach (history_n[index]) history_n[index] = 0.0;
     endfunction
 
+    function automatic void power_down();
+        clear();
+        outp = 0.0;
+        outn = 0.0;
+        idd  = i_off;
+    endfunction
+
+    function automatic void unknown_outputs();
+        iin  = nan();
+        outp = nan();
+        outn = nan();
+        idd  = nan();
+    endfunction
+
     string path;
     initial begin
         path = PARAMS;
@@ -169,15 +183,12 @@ module lnta #(
         // source, whose density grows as f^2 and reaches noise_rise at 1 GHz.
         white_sigma = noise_white * $sqrt(0.5 / step);
         rise_sigma  = noise_rise * $sqrt(0.5 / step) / (2.0 * PI * 1e9);
-        clear();
+        power_down();
         input_last = 0.0;
         head = 0;
         envelope = 0.0;
         enabled_at = 0.0;
         iin = 0.0;
-        outp = 0.0;
-        outn = 0.0;
-        idd = i_off;
     end
 
     // ------------------------------------------------------------------------
@@ -185,19 +196,9 @@ module lnta #(
     // ------------------------------------------------------------------------
 
     always @(en) begin
-        if (en === 1'b1) begin
-            enabled_at = $realtime * 1e-12;
-        end else if (en === 1'b0) begin
-            clear();
-            outp = 0.0;
-            outn = 0.0;
-            idd  = i_off;
-        end else begin
-            iin  = nan();
-            outp = nan();
-            outn = nan();
-            idd  = nan();
-        end
+        if (en === 1'b1) enabled_at = $realtime * 1e-12;
+        else if (en === 1'b0) power_down();
+        else unknown_outputs();
     end
 
     // ------------------------------------------------------------------------
@@ -214,18 +215,11 @@ module lnta #(
         iin = (en === 1'b1 ? input_now / r_in : 0.0)
             + c_in * (input_now - input_last) / step;
 
-        // An unknown enable gives unknown outputs. So does an unknown input
-        // while enabled, for that step alone: the filter states keep their
-        // values.
-        if (en !== 1'b1 && en !== 1'b0) begin
-            iin  = nan();
-            outp = nan();
-            outn = nan();
-            idd  = nan();
-        end else if (en === 1'b0) begin
-            outp = 0.0;
-            outn = 0.0;
-            idd  = i_off;
+        // Outputs stay as the enable edge left them while en is low or
+        // unknown. An unknown input while enabled gives unknown outputs for
+        // that step alone, and the filter states keep their values.
+        if (en !== 1'b1) begin
+            if (en !== 1'b0) iin = nan();
         end else if (input_now != input_now) begin
             outp = nan();
             outn = nan();

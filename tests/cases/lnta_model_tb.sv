@@ -86,42 +86,28 @@ module lnta_model_tb;
         result = 2.0 * $sqrt(re * re + im * im) / count;
     endtask
 
-    // Magnitude and phase of one output's transfer at f, from the parameters
-    function automatic real side_re(input real f, input real gain, input real f_high,
-                                    input real f_low, input real delay);
-        real w, high_re, high_im, low_re, low_im, re, im;
+    // One output's transfer at f, from the parameters
+    task automatic side(input real f, input real gain, input real f_high, input real f_low,
+                        input real delay, output real re, output real im);
+        real w, high_re, high_im, low_re, low_im, shape_re, shape_im;
         w = f / f_high;
         high_re = w * w / (1 + w * w);
         high_im = w / (1 + w * w);
         low_re = 1 / (1 + (f / f_low) ** 2);
         low_im = -(f / f_low) / (1 + (f / f_low) ** 2);
-        re = high_re * low_re - high_im * low_im;
-        im = high_re * low_im + high_im * low_re;
-        return gain * (re * $cos(2 * PI * f * delay) + im * $sin(2 * PI * f * delay));
-    endfunction
-
-    function automatic real side_im(input real f, input real gain, input real f_high,
-                                    input real f_low, input real delay);
-        real w, high_re, high_im, low_re, low_im, re, im;
-        w = f / f_high;
-        high_re = w * w / (1 + w * w);
-        high_im = w / (1 + w * w);
-        low_re = 1 / (1 + (f / f_low) ** 2);
-        low_im = -(f / f_low) / (1 + (f / f_low) ** 2);
-        re = high_re * low_re - high_im * low_im;
-        im = high_re * low_im + high_im * low_re;
-        return gain * (im * $cos(2 * PI * f * delay) - re * $sin(2 * PI * f * delay));
-    endfunction
+        shape_re = high_re * low_re - high_im * low_im;
+        shape_im = high_re * low_im + high_im * low_re;
+        re = gain * (shape_re * $cos(2 * PI * f * delay) + shape_im * $sin(2 * PI * f * delay));
+        im = gain * (shape_im * $cos(2 * PI * f * delay) - shape_re * $sin(2 * PI * f * delay));
+    endtask
 
     // Expected differential transconductance at the tone
-    function automatic real expected_gm();
-        real re, im;
-        re = side_re(TONE_HZ, dut.gain_p, dut.f_high_pass_p, dut.f_low_pass_p, dut.delay_p)
-           + side_re(TONE_HZ, dut.gain_n, dut.f_high_pass_n, dut.f_low_pass_n, dut.delay_n);
-        im = side_im(TONE_HZ, dut.gain_p, dut.f_high_pass_p, dut.f_low_pass_p, dut.delay_p)
-           + side_im(TONE_HZ, dut.gain_n, dut.f_high_pass_n, dut.f_low_pass_n, dut.delay_n);
-        return $sqrt(re * re + im * im) / 2.0;
-    endfunction
+    task automatic expected_gm(output real result);
+        real p_re, p_im, n_re, n_im;
+        side(TONE_HZ, dut.gain_p, dut.f_high_pass_p, dut.f_low_pass_p, dut.delay_p, p_re, p_im);
+        side(TONE_HZ, dut.gain_n, dut.f_high_pass_n, dut.f_low_pass_n, dut.delay_n, n_re, n_im);
+        result = $sqrt((p_re + n_re) ** 2 + (p_im + n_im) ** 2) / 2.0;
+    endtask
 
     // ------------------------------------------------------------------------
     // Cases
@@ -155,7 +141,7 @@ module lnta_model_tb;
     // and three bins; the expected density is g noise_rise (f / 1 GHz) |H|
     task automatic rising_case();
         real frequencies [3], re [3], im [3], density [3];
-        real t, value, measured, predicted, response;
+        real t, value, measured, predicted, response, shape_re, shape_im;
         int  samples, segments;
         frequencies = '{0.85e9, 0.9e9, 0.95e9};
         en = 1'b1;
@@ -185,8 +171,8 @@ module lnta_model_tb;
         predicted = 0.0;
         foreach (density[k]) begin
             measured += density[k] / 3;
-            response = side_re(frequencies[k], 1.0, dut.f_high_pass_p, dut.f_low_pass_p, 0.0) ** 2
-                     + side_im(frequencies[k], 1.0, dut.f_high_pass_p, dut.f_low_pass_p, 0.0) ** 2;
+            side(frequencies[k], 1.0, dut.f_high_pass_p, dut.f_low_pass_p, 0.0, shape_re, shape_im);
+            response = shape_re ** 2 + shape_im ** 2;
             predicted += (dut.gain_p * dut.noise_rise * frequencies[k] / 1e9) ** 2 * response / 3;
         end
         $display("rising noise: density %g A^2/Hz, expected %g A^2/Hz", measured, predicted);
@@ -209,7 +195,7 @@ module lnta_model_tb;
         #(settle_s * 1e12);
         amplitude(20e-9, measured);
         measured = measured / VOLTS;
-        expected = expected_gm();
+        expected_gm(expected);
         $display("gm: %g S, expected %g S", measured, expected);
         check($abs(20 * $log10(measured / expected)) < 0.05, "transconductance off its parameters");
         check(early < 0.891 * measured * VOLTS, "settled too early after en");
