@@ -174,6 +174,13 @@ proc fit::match {frequencies impedances} {
     return [dict create r_in [expr {1.0 / $conductance}] c_in $capacitance]
 }
 
+# |v(rfin) / v(source)| of a 50 ohm source into r_in parallel to c_in
+proc fit::divider {r_in c_in frequency} {
+    set impedance [div {1.0 0.0} [list [expr {1.0 / $r_in}] [expr {2 * $::fit::pi * $frequency * $c_in}]]]
+    set total [list [expr {[lindex $impedance 0] + $::fit::source_ohm}] [lindex $impedance 1]]
+    return [magnitude [div $impedance $total]]
+}
+
 # ----------------------------------------------------------------------------
 # Noise
 # ----------------------------------------------------------------------------

@@ -16,7 +16,6 @@ proc fail {message} {
 # Settings of the comparison
 set compare_hz   500e6
 set tone_hz      {480e6 520e6}
-set tone_volts   0.05
 set model_volts  0.01
 set wake_hz      200e6
 set wake_edge_s  100e-9
@@ -114,8 +113,8 @@ if {[catch {
     # Transconductance of each output; outn is taken in antiphase. Points
     # within 10 percent of the comparison frequency stay out of the fit, so
     # that the comparison tests the fitted poles.
-    lassign [columns [table ac.dat] {gp_re gp_im gn_re gn_im zin_re zin_im ratio}] \
-        frequencies gp_re gp_im gn_re gn_im zin_re zin_im ratios
+    lassign [columns [table ac.dat] {gp_re gp_im gn_re gn_im zin_re zin_im}] \
+        frequencies gp_re gp_im gn_re gn_im zin_re zin_im
     set fit_hz {}
     set positive {}
     set negative {}
@@ -198,6 +197,8 @@ if {[catch {
 # Model runs
 # ----------------------------------------------------------------------------
 
+# One Icarus run of the tone bench; returns the sample times, the input and
+# the difference outp - outn
 proc model_run {name arguments} {
     global run here
     set image [file join $run tone_bench.vvp]
@@ -215,7 +216,10 @@ proc model_run {name arguments} {
     puts $handle $log
     close $handle
     if {$status || [regexp {FATAL|ERROR} $log]} {fail "model run $name failed (see $name.log)"}
-    return [tone::read_table $out]
+    lassign [columns [tone::read_table $out] {input outp outn}] times inputs positives negatives
+    set differences {}
+    foreach p $positives n $negatives {lappend differences [expr {$p - $n}]}
+    return [list $times $inputs $differences]
 }
 
 if {[catch {
@@ -224,36 +228,25 @@ if {[catch {
     set settle_ns [expr {1e9 * 12 * max([dict get $parameters wake_tau], 1.0 / (2 * $fit::pi * $slowest))}]
 
     # One tone: transconductance
-    set single [model_run model_tone [list +amplitude=$model_volts +first_hz=$compare_hz \
-        +settle_ns=$settle_ns +window_ns=20]]
-    lassign [columns $single {input outp outn}] times inputs positives negatives
+    lassign [model_run model_tone [list +amplitude=$model_volts +first_hz=$compare_hz \
+        +settle_ns=$settle_ns +window_ns=20]] times inputs differences
     set start [lindex $times 0]
     set stop  [expr {$start + 20e-9}]
-    set differences {}
-    foreach p $positives n $negatives {lappend differences [expr {$p - $n}]}
     set model_gm [expr {[tone::amplitude $times $differences $compare_hz $start $stop]
                         / (2 * [tone::amplitude $times $inputs $compare_hz $start $stop])}]
     set error_db [expr {abs(20 * log10($model_gm / $transistor_gm))}]
 
-    # Two tones: intercept
-    set double [model_run model_tones [list +amplitude=$model_volts +first_hz=$f1 \
-        +second_hz=$f2 +settle_ns=$settle_ns +window_ns=25]]
-    lassign [columns $double {input outp outn}] times inputs positives negatives
+    # Two tones: intercept, referred to the source through the model's match
+    lassign [model_run model_tones [list +amplitude=$model_volts +first_hz=$f1 \
+        +second_hz=$f2 +settle_ns=$settle_ns +window_ns=25]] times inputs differences
     set start [lindex $times 0]
     set stop  [expr {$start + 25e-9}]
-    set differences {}
-    foreach p $positives n $negatives {lappend differences [expr {$p - $n}]}
     set fundamental [expr {([tone::amplitude $times $differences $f1 $start $stop]
                           + [tone::amplitude $times $differences $f2 $start $stop]) / 2}]
     set third [expr {([tone::amplitude $times $differences $lower_hz $start $stop]
                     + [tone::amplitude $times $differences $upper_hz $start $stop]) / 2}]
     set intercept [fit::intercept $model_volts $fundamental $third]
-
-    # Divider to the pin from the model's own match at 500 MHz
-    set omega [expr {2 * $fit::pi * $compare_hz}]
-    set admittance [list [expr {1.0 / [dict get $parameters r_in]}] [expr {$omega * [dict get $parameters c_in]}]]
-    set impedance [fit::div {1.0 0.0} $admittance]
-    set divider [fit::magnitude [fit::div $impedance [list [expr {[lindex $impedance 0] + 50.0}] [lindex $impedance 1]]]]
+    set divider [fit::divider [dict get $parameters r_in] [dict get $parameters c_in] $compare_hz]
     set iip3 [fit::available_dbm $intercept $divider]
 
     set noise_figure [fit::noise_figure_db $noise $compare_hz [dict get $point_ratio $compare_key]]

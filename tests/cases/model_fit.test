@@ -104,6 +104,12 @@ test noise-falling {noise that falls over the band has no rising part} -body {
     list [dict get $fit noise_rise] [expr {[dict get $fit noise_white] > 0.5e-9}]
 } -result {0.0 1}
 
+test divider-known {50 ohm into 50 ohm halves; a capacitance of 50 ohm reactance gives 1/sqrt(5)} -body {
+    set f 500e6
+    set c [expr {1.0 / (2 * $fit::pi * $f * 50.0)}]
+    list [format %.4f [fit::divider 50.0 0.0 $f]] [format %.4f [fit::divider 50.0 $c $f]]
+} -result [list 0.5000 [format %.4f [expr {1 / sqrt(5)}]]]
+
 test noise-below-source {a density below the source's own fails} -body {
     fit::noise {2e8 4e8} {0.5e-9 0.5e-9} {0.5 0.5}
 } -returnCodes error -match glob -result {*below the source*}
