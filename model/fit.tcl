@@ -134,7 +134,7 @@ proc fit::transfer {frequencies transfers} {
     return [dict create gain $gain f_high_pass [expr {1e9 * $high}] f_low_pass $f_low_pass delay $delay]
 }
 
-# Fitted differential transconductance at one frequency
+# Fitted transconductance of one output at one frequency
 proc fit::transconductance {shape_fit frequency} {
     set h [scale [shape $frequency [dict get $shape_fit f_high_pass] [dict get $shape_fit f_low_pass]] \
         [dict get $shape_fit gain]]

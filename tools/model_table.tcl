@@ -8,6 +8,8 @@
 # PARAMS_FOLDER/{typical,slow,fast}.params between the parameter markers of
 # DATASHEET.
 
+source [file join [file dirname [file normalize [info script]]] doc_tables.tcl]
+
 proc fail {message} {
     puts stderr "model_table: $message"
     exit 1
@@ -52,7 +54,7 @@ foreach corner $corners {
     close $handle
 }
 
-set table [list ".. csv-table::" "   :header: \"Parameter\", \"Unit\", \"Typical\", \"Slow\", \"Fast\"" ""]
+set rows {}
 dict for {name unit} $units {
     lassign $unit label factor
     set cells {}
@@ -60,19 +62,9 @@ dict for {name unit} $units {
         if {![dict exists $values $name $corner]} {fail "$corner.params has no $name"}
         lappend cells [format %.4g [expr {[dict get $values $name $corner] * $factor}]]
     }
-    lappend table "   \"$name\", \"$label\", \"[join $cells {", "}]\""
+    lappend rows [list $name $label {*}$cells]
 }
-lappend table ""
-
-if {![file exists $sheet]} {fail "no datasheet at $sheet"}
-set handle [open $sheet]
-set text [read $handle]
-close $handle
-set begin [string first ".. parameters begin" $text]
-set end [string first ".. parameters end" $text]
-if {$begin < 0 || $end < $begin} {fail "$sheet has no parameter markers"}
-set head_end [expr {[string first "\n\n" $text $begin] + 2}]
-set text "[string range $text 0 [expr {$head_end - 1}]][join $table \n]\n[string range $text $end end]"
-set handle [open $sheet w]
-puts -nonewline $handle $text
-close $handle
+set table [doc::csv_table {Parameter Unit Typical Slow Fast} $rows]
+if {[catch {doc::place $sheet parameter ".. parameters begin" "\n\n" ".. parameters end" $table} message]} {
+    fail $message
+}

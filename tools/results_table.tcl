@@ -13,6 +13,8 @@
 # cell holds the worst value at that corner (mismatch samples included), and
 # a dash marks a corner that the row does not run at.
 
+source [file join [file dirname [file normalize [info script]]] doc_tables.tcl]
+
 proc fail {message} {
     puts stderr "results_table: $message"
     exit 1
@@ -135,34 +137,18 @@ set header {Row Limit Unit Typical Slow Fast Netlist Bench}
 if {$format eq "markdown"} {
     set table [list "| [join $header { | }] |" "|---|---|---|---|---|---|---|---|"]
     foreach line $lines {lappend table "| [join $line { | }] |"}
-    set begin_mark "<!-- results begin"
-    set end_mark "<!-- results end -->"
-    set head_close "-->"
+    set table [join $table \n]
 } else {
-    set table [list ".. csv-table::" "   :header: \"[join $header {", "}]\"" ""]
-    foreach line $lines {lappend table "   \"[join $line {", "}]\""}
-    lappend table ""
-    set begin_mark ".. results begin"
-    set end_mark ".. results end"
-    set head_close "\n\n"
+    set table [doc::csv_table $header $lines]
 }
 
 if {$target eq ""} {
-    puts [join $table \n]
+    puts $table
     exit 0
 }
-set handle [open $target]
-set text [read $handle]
-close $handle
-set begin [string first $begin_mark $text]
-set end [string first $end_mark $text]
-if {$begin < 0 || $end < $begin} {fail "$target has no results markers"}
-set head_end [expr {[string first $head_close $text $begin] + [string length $head_close]}]
 if {$format eq "markdown"} {
-    set text "[string range $text 0 [expr {$head_end - 1}]]\n[join $table \n]\n[string range $text $end end]"
+    set status [catch {doc::place $target results "<!-- results begin" "-->" "<!-- results end -->" "\n$table"} message]
 } else {
-    set text "[string range $text 0 [expr {$head_end - 1}]][join $table \n]\n[string range $text $end end]"
+    set status [catch {doc::place $target results ".. results begin" "\n\n" ".. results end" $table} message]
 }
-set handle [open $target w]
-puts -nonewline $handle $text
-close $handle
+if {$status} {fail $message}
