@@ -89,8 +89,8 @@ model-params:
 plots:
 	tclsh tools/datasheet_plots.tcl $(RUN) doc/plots $(if $(LABEL),"$(LABEL)")
 
-# Datasheet tables from the last sign-off run and the committed parameters
-datasheet:
+# Datasheet tables and the parameters they show, all from the last sign-off run
+datasheet: model-params
 	tclsh tools/results_table.tcl --datasheet doc/datasheet.rst $(RUN)/spec/values.csv \
 		signoff/jiant.limits.toml signoff/jiant.toml
 	tclsh tools/model_table.tcl doc/datasheet.rst model/params

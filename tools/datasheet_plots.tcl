@@ -9,6 +9,7 @@
 
 set here [file dirname [file normalize [info script]]]
 source [file join [file dirname $here] benches post tone.tcl]
+source [file join [file dirname $here] model fit.tcl]
 
 proc fail {message} {
     puts stderr "datasheet_plots: $message"
@@ -23,9 +24,8 @@ if {$label eq ""} {set label "signoff run in $run"}
 if {[auto_execok gnuplot] eq ""} {fail "gnuplot is not on PATH"}
 
 set corners {typical slow fast}
-set boltzmann 1.380649e-23
 set wake_hz   200e6
-set work [file join [file dirname $out] .plot_data]
+set work [file join $run plot_data]
 file delete -force $work
 file mkdir $work $out
 
@@ -52,11 +52,8 @@ if {[catch {
         foreach f $frequencies pr $column(gp_re) pi $column(gp_im) nr $column(gn_re) ni $column(gn_im) \
                 zr $column(zin_re) zi $column(zin_im) {
             set gm [expr {1e3 * hypot($pr - $nr, $pi - $ni) / 2}]
-            # (z - 50) / (z + 50)
-            set d [expr {pow($zr + 50, 2) + $zi * $zi}]
-            set gr [expr {(($zr - 50) * ($zr + 50) + $zi * $zi) / $d}]
-            set gi [expr {($zi * ($zr + 50) - ($zr - 50) * $zi) / $d}]
-            set s11 [expr {20 * log10(hypot($gr, $gi))}]
+            set reflection [fit::div [list [expr {$zr - 50}] $zi] [list [expr {$zr + 50}] $zi]]
+            set s11 [expr {20 * log10([fit::magnitude $reflection])}]
             lappend rows [list [expr {$f / 1e9}] $gm $s11]
         }
         write_columns [file join $work ac_$corner.txt] $rows
@@ -67,7 +64,7 @@ if {[catch {
         set rows {}
         foreach f $frequencies density $densities {
             lappend rows [list [expr {$f / 1e9}] \
-                [expr {10 * log10($density * $density / (4 * $boltzmann * 290 * 50))}]]
+                [expr {10 * log10($density * $density / (4 * $fit::boltzmann * 290 * 50))}]]
         }
         write_columns [file join $work nf_$corner.txt] $rows
 
