@@ -7,25 +7,25 @@ CONFIGS := signoff/jiant.toml signoff/jiant_core.toml
 BENCHES := ac noise wake leak function cmfb startup model
 CORNERS := typical slow fast
 RUN     := build/signoff/jiant
+JOBS    ?= 8
 
 PDK_ROOT   ?= /opt/pdk
 PYTHON_EXE ?= python3
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all typical check test signoff layout picture op crossed lock clean results model-params plots datasheet
+.PHONY: all typical check test signoff layout picture op crossed lock clean results model-params plots datasheet characteristics baseband-curve
 
 all: typical
 
-# Every bench at the typical corner, then the results table
+# Every bench at the typical corner in one call, so that they share the
+# cores, then the whole table with misses marked. The exit status of the
+# run is kept until the table has been printed.
+TYPICAL := build/signoff/jiant.typical
 typical: layout
-	@for bench in $(BENCHES) op; do \
-		rm -rf build/signoff/jiant.sim.$$bench; \
-		signoff sim $(CONFIG) $$bench --corner typical || exit 1; \
-	done
-	@{ echo "row,where,value,unit,netlist"; \
-	  for bench in $(BENCHES) op; do tail -n +2 build/signoff/jiant.sim.$$bench/spec/values.csv || exit 1; done; \
-	} > build/typical_values.csv
-	@tclsh tools/results_table.tcl build/typical_values.csv signoff/jiant.limits.toml signoff/jiant.toml
+	@status=0; \
+	signoff sim $(CONFIG) $(BENCHES) op --corner typical -j $(JOBS) --out $(TYPICAL) || status=$$?; \
+	echo; tclsh tools/results_table.tcl $(TYPICAL)/spec/values.csv signoff/jiant.limits.toml signoff/jiant.toml || exit 1; \
+	exit $$status
 
 # What CI runs
 check: test layout signoff
@@ -94,3 +94,29 @@ datasheet: model-params
 	tclsh tools/results_table.tcl --datasheet doc/datasheet.rst $(RUN)/spec/values.csv \
 		signoff/jiant.limits.toml signoff/jiant.toml
 	tclsh tools/model_table.tcl doc/datasheet.rst model/params
+
+# Characteristics for integration at the three corners, written into the
+# datasheet's table. The p1db runs sweep the tone's source amplitude, so they
+# go to a run folder of their own.
+CHARACTERISTICS  := build/signoff/jiant.characteristics
+COMPRESSION      := build/signoff/jiant.compression
+P1DB_AMPLITUDES  := 0.02,0.1,0.18,0.25,0.35,0.5,0.7
+CHARACTERISTICS_JOBS ?= 8
+characteristics: layout
+	signoff sim $(CONFIG) ports psrr --corner typical,slow,fast --samples 0 \
+		-j $(CHARACTERISTICS_JOBS) --out $(CHARACTERISTICS)
+	signoff sim $(CONFIG) p1db --corner typical,slow,fast --samples 0 --at amp=$(P1DB_AMPLITUDES) \
+		-j $(CHARACTERISTICS_JOBS) --out $(COMPRESSION)
+	tclsh tools/characteristics.tcl --datasheet doc/datasheet.rst $(CHARACTERISTICS) $(COMPRESSION)
+
+# Application curve: Gm through the switching mixer against rbb at typical,
+# with the static Gm at 510 MHz from a psrr run beside it. Each rbb run is
+# about 20 minutes alone on one core.
+BASEBAND      := build/signoff/jiant.baseband
+RBB_VALUES    := 3,10,30,100,300,1000
+BASEBAND_JOBS ?= 2
+baseband-curve: layout
+	signoff sim $(CONFIG) rbb --corner typical --samples 0 --at rbb=$(RBB_VALUES) \
+		-j $(BASEBAND_JOBS) --out $(BASEBAND)
+	signoff sim $(CONFIG) psrr --corner typical --samples 0 --out $(BASEBAND).reference
+	tclsh tools/baseband_curve.tcl $(if $(LABEL),--label "$(LABEL)") doc/plots $(BASEBAND) $(BASEBAND).reference

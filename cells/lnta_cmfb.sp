@@ -81,10 +81,10 @@ XMNLB   lbn     lbn     vdd     vdd  sg13_lv_pmos  w=20u   l=1u     ng=2    $ lo
 XMNOA   vcmfb_n lan     vdd     vdd  sg13_lv_pmos  w=10u   l=1u     ng=1    $ half the side current
 XMNOB   mgn     lbn     vdd     vdd  sg13_lv_pmos  w=10u   l=1u     ng=1    $ half the side current
 
-XMNC1   mgn     mgn     msn1    vss  sg13_lv_nmos  w=8u    l=0.5u   ng=1    $ wide, low Vgs cascode
-XMNM1   msn1    mgn     vss     vss  sg13_lv_nmos  w=1u    l=4u     ng=1    $ narrow and long, high Vgs
-XMNC2   vcmfb_n mgn     msn2    vss  sg13_lv_nmos  w=8u    l=0.5u   ng=1    $ wide, low Vgs cascode
-XMNM2   msn2    mgn     vss     vss  sg13_lv_nmos  w=1u    l=4u     ng=1    $ narrow and long, high Vgs
+XMNC1   mgn     mgn     msn1    vss  sg13_lv_nmos  w=48u   l=0.5u   ng=6    $ wide, low Vgs cascode
+XMNM1   msn1    mgn     vss     vss  sg13_lv_nmos  w=1u    l=8u     ng=1    $ narrow and long, high Vgs
+XMNC2   vcmfb_n mgn     msn2    vss  sg13_lv_nmos  w=48u   l=0.5u   ng=6    $ wide, low Vgs cascode
+XMNM2   msn2    mgn     vss     vss  sg13_lv_nmos  w=1u    l=8u     ng=1    $ narrow and long, high Vgs
 
 XCCN    vdd     vcmfb_n      cap_cmim  w=31.6u l=31.6u                      $ 1.5 pF plus C_c sets UGF
 XMNUP   vcmfb_n en      vdd     vdd  sg13_lv_pmos  w=2u    l=0.13u  ng=1    $ power-down pull-up
@@ -115,10 +115,10 @@ XMPLB   lbp     lbp     vdd     vdd  sg13_lv_pmos  w=20u   l=1u     ng=2    $ lo
 XMPOA   vcmfb_p lap     vdd     vdd  sg13_lv_pmos  w=10u   l=1u     ng=1    $ half the side current
 XMPOB   mgp     lbp     vdd     vdd  sg13_lv_pmos  w=10u   l=1u     ng=1    $ half the side current
 
-XMPC1   mgp     mgp     msp1    vss  sg13_lv_nmos  w=8u    l=0.5u   ng=1    $ wide, low Vgs cascode
-XMPM1   msp1    mgp     vss     vss  sg13_lv_nmos  w=1u    l=4u     ng=1    $ narrow and long, high Vgs
-XMPC2   vcmfb_p mgp     msp2    vss  sg13_lv_nmos  w=8u    l=0.5u   ng=1    $ wide, low Vgs cascode
-XMPM2   msp2    mgp     vss     vss  sg13_lv_nmos  w=1u    l=4u     ng=1    $ narrow and long, high Vgs
+XMPC1   mgp     mgp     msp1    vss  sg13_lv_nmos  w=48u   l=0.5u   ng=6    $ wide, low Vgs cascode
+XMPM1   msp1    mgp     vss     vss  sg13_lv_nmos  w=1u    l=8u     ng=1    $ narrow and long, high Vgs
+XMPC2   vcmfb_p mgp     msp2    vss  sg13_lv_nmos  w=48u   l=0.5u   ng=6    $ wide, low Vgs cascode
+XMPM2   msp2    mgp     vss     vss  sg13_lv_nmos  w=1u    l=8u     ng=1    $ narrow and long, high Vgs
 
 XCCP    vdd     vcmfb_p      cap_cmim  w=25.8u l=25.8u                      $ 1 pF plus C_t sets UGF
 XMPUP   vcmfb_p en      vdd     vdd  sg13_lv_pmos  w=2u    l=0.13u  ng=1    $ power-down pull-up

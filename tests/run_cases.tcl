@@ -6,9 +6,12 @@
 # Each tests/cases/*.sp deck runs in ngspice on a stand-in with known figures.
 # Header lines give what it must print:
 #   * expect NAME VALUE TOLERANCE    figure within an absolute tolerance
-#   * expect-error                   the run must fail or print no figure
+#   * expect-error PATTERN           the run must fail or print no figure,
+#                                    and its output must match the regular
+#                                    expression PATTERN
 # Each tests/cases/*.test file is a tcltest suite for the Tcl measurements.
-# A case named in tests/cases/known_misses is reported but does not fail.
+# A case named in tests/cases/known_misses, with its reason after the name,
+# is reported but does not fail.
 
 set here   [file dirname [file normalize [info script]]]
 set cases  [file join $here cases]
@@ -34,7 +37,9 @@ if {[file exists $missfile]} {
     foreach line [split [read $handle] \n] {
         set line [string trim $line]
         if {$line eq "" || [string index $line 0] eq "#"} continue
-        dict set misses [lindex $line 0] [lrange $line 1 end]
+        set reason [string trim [string range $line [string length [lindex $line 0]] end]]
+        if {$reason eq ""} {fail_setup "known miss [lindex $line 0] gives no reason"}
+        dict set misses [lindex $line 0] $reason
     }
     close $handle
 }
@@ -75,8 +80,10 @@ proc check_deck {deck workdir} {
     foreach line [split $text \n] {
         if {[regexp {^\*\s+expect\s+(\S+)\s+(\S+)\s+(\S+)} $line -> name value tolerance]} {
             lappend expects $name $value $tolerance
-        } elseif {[regexp {^\*\s+expect-error} $line]} {
+        } elseif {[regexp {^\*\s+expect-error(.*)$} $line -> pattern]} {
             set want_error 1
+            set pattern [string trim $pattern]
+            if {$pattern eq ""} {return "expect-error names no message"}
         }
     }
     if {!$want_error && [llength $expects] == 0} {
@@ -87,6 +94,9 @@ proc check_deck {deck workdir} {
     if {$want_error} {
         if {$status == 0 && [dict size $figures] > 0} {
             return "ran cleanly and printed [dict keys $figures]"
+        }
+        if {![regexp -line -- $pattern $output]} {
+            return "failed without the expected message /$pattern/"
         }
         return ""
     }

@@ -11,7 +11,8 @@
 # Rows and limits come from the [[spec]] blocks of the configuration files,
 # figures from the values.csv that signoff writes beside its report. Each
 # cell holds the worst value at that corner (mismatch samples included), and
-# a dash marks a corner that the row does not run at.
+# a dash marks a corner that the row does not run at, and "(miss)" follows a
+# value that misses its limit.
 
 source [file join [file dirname [file normalize [info script]]] doc_tables.tcl]
 
@@ -102,6 +103,12 @@ proc worst_of {values limit} {
     return [tcl::mathfunc::max {*}$values]
 }
 
+proc misses {value limit} {
+    lassign $limit sense bound
+    if {$sense eq ">="} {return [expr {$value < $bound}]}
+    return [expr {$value > $bound}]
+}
+
 # Table rows
 set lines {}
 foreach row $rows {
@@ -113,7 +120,9 @@ foreach row $rows {
             lappend cells "-"
         } elseif {[dict exists $worst $key]} {
             set value [worst_of [dict get $worst $key] [dict get $row limit]]
-            lappend cells [format %.4g $value]
+            set cell [format %.4g $value]
+            if {[misses $value [dict get $row limit]]} {append cell " (miss)"}
+            lappend cells $cell
         } else {
             lappend cells "not run"
         }

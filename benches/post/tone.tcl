@@ -119,9 +119,11 @@ proc tone::mean {times values start stop} {
 
 # Settling of a tone's amplitude
 # Amplitude over each whole period from the edge on. The final amplitude is
-# the mean of the last ten periods. Returns the time from the edge to the end
-# of the last period whose amplitude lies outside the band of +/- band_db.
-proc tone::settle_time {times values frequency edge band_db} {
+# the mean of the last ten periods, which must lie within final_spread_db of
+# each other, or the run was too short to give a final value. Returns the time
+# from the edge to the end of the last period whose amplitude lies outside the
+# band of +/- band_db.
+proc tone::settle_time {times values frequency edge band_db {final_spread_db 0.1}} {
     set period [expr {1.0 / $frequency}]
     set end [lindex $times end]
     set count [expr {int(floor(($end - $edge) / $period))}]
@@ -131,9 +133,15 @@ proc tone::settle_time {times values frequency edge band_db} {
         set start [expr {$edge + $k * $period}]
         lappend amplitudes [amplitude $times $values $frequency $start [expr {$start + $period}]]
     }
+    set last_ten [lrange $amplitudes end-9 end]
     set final 0.0
-    foreach a [lrange $amplitudes end-9 end] {set final [expr {$final + $a / 10.0}]}
+    foreach a $last_ten {set final [expr {$final + $a / 10.0}]}
     if {$final <= 0.0} {error "no tone at the end of the run"}
+    set least [tcl::mathfunc::min {*}$last_ten]
+    set spread [expr {$least > 0 ? 20 * log10([tcl::mathfunc::max {*}$last_ten] / $least) : Inf}]
+    if {$spread > $final_spread_db} {
+        error [format "the last ten periods spread by %.3g dB, more than %g dB: not settled" $spread $final_spread_db]
+    }
     set low  [expr {$final * pow(10, -$band_db / 20.0)}]
     set high [expr {$final * pow(10,  $band_db / 20.0)}]
     set settled 0.0

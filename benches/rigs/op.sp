@@ -6,7 +6,12 @@
 * probe: one unit of the device with mismatch off, biased through unity
 * voltage copies of the core's own node voltages. The copies draw no
 * current, and the probe sees exactly the real unit's terminal voltages.
-* The margin is PSP's vsat output, Vds - Vdsat, in mV.
+* With mismatch the node voltages carry every block's draws, but a probe
+* does not carry its unit's own threshold draw. The margin is PSP's vsat
+* output, Vds - Vdsat, in mV.
+*
+* The bias block and the error amplifiers are schematic, so the devices
+* that set their currents are read by name, each with its own draw.
 
 .include ../fixtures/source.sp
 .include static_load.sp
@@ -51,6 +56,8 @@ XPP1     coutn   cgp1    vdd     vdd    sg13_lv_pmos  w=96u  l=0.13u ng=16   mm_
 .control
 set num_threads=1
 op
+
+* Core signal devices
 let margin_cg_mv      = 1000 * @n.xpcg.nsg13_lv_nmos[vsat]
 let margin_d_mv       = 1000 * @n.xpd.nsg13_lv_pmos[vsat]
 let margin_m_mv       = 1000 * @n.xpm.nsg13_lv_pmos[vsat]
@@ -70,4 +77,57 @@ let margins[6] = margin_cascode_mv
 let margins[7] = margin_p1_mv
 let sat_margin_mv = vecmin(margins)
 print margin_cg_mv margin_d_mv margin_m_mv margin_shift_mv margin_top_mv margin_n1_mv margin_cascode_mv margin_p1_mv sat_margin_mv
+
+* Reference and its mirrors
+let bias_m1_mv      = 1000 * @n.xdut.xbias.xm1.nsg13_lv_nmos[vsat]
+let bias_m2_mv      = 1000 * @n.xdut.xbias.xm2.nsg13_lv_nmos[vsat]
+let bias_mc1_mv     = 1000 * @n.xdut.xbias.xmc1.nsg13_lv_nmos[vsat]
+let bias_mc2_mv     = 1000 * @n.xdut.xbias.xmc2.nsg13_lv_nmos[vsat]
+let bias_mp1_mv     = 1000 * @n.xdut.xbias.xmp1.nsg13_lv_pmos[vsat]
+let bias_mp3_mv     = 1000 * @n.xdut.xbias.xmp3.nsg13_lv_pmos[vsat]
+let bias_mp4_mv     = 1000 * @n.xdut.xbias.xmp4.nsg13_lv_pmos[vsat]
+let bias_mp5_mv     = 1000 * @n.xdut.xbias.xmp5.nsg13_lv_pmos[vsat]
+let bias_mp6_mv     = 1000 * @n.xdut.xbias.xmp6.nsg13_lv_pmos[vsat]
+let bias_mcs1_mv    = 1000 * @n.xdut.xbias.xmcs1.nsg13_lv_nmos[vsat]
+let bias_mcsc1_mv   = 1000 * @n.xdut.xbias.xmcsc1.nsg13_lv_nmos[vsat]
+let bias_pass_mv    = 1000 * @n.xdut.xbias.xmppass.nsg13_lv_pmos[vsat]
+let bias_ptat_mv    = 1000 * @n.xdut.xbias.xmpptat.nsg13_lv_pmos[vsat]
+
+* Error amplifiers: bias diode, tails, output current sources and mirrors
+let amp_bd_mv       = 1000 * @n.xdut.xcmfb.xmbd.nsg13_lv_nmos[vsat]
+let amp_n_tail_mv   = 1000 * @n.xdut.xcmfb.xmnta.nsg13_lv_nmos[vsat]
+let amp_n_out_mv    = 1000 * @n.xdut.xcmfb.xmnoa.nsg13_lv_pmos[vsat]
+let amp_n_casc_mv   = 1000 * @n.xdut.xcmfb.xmnc2.nsg13_lv_nmos[vsat]
+let amp_n_mirror_mv = 1000 * @n.xdut.xcmfb.xmnm2.nsg13_lv_nmos[vsat]
+let amp_p_tail_mv   = 1000 * @n.xdut.xcmfb.xmpta.nsg13_lv_nmos[vsat]
+let amp_p_out_mv    = 1000 * @n.xdut.xcmfb.xmpoa.nsg13_lv_pmos[vsat]
+let amp_p_casc_mv   = 1000 * @n.xdut.xcmfb.xmpc2.nsg13_lv_nmos[vsat]
+let amp_p_mirror_mv = 1000 * @n.xdut.xcmfb.xmpm2.nsg13_lv_nmos[vsat]
+
+let bias = vector(22)
+let bias[0]  = bias_m1_mv
+let bias[1]  = bias_m2_mv
+let bias[2]  = bias_mc1_mv
+let bias[3]  = bias_mc2_mv
+let bias[4]  = bias_mp1_mv
+let bias[5]  = bias_mp3_mv
+let bias[6]  = bias_mp4_mv
+let bias[7]  = bias_mp5_mv
+let bias[8]  = bias_mp6_mv
+let bias[9]  = bias_mcs1_mv
+let bias[10] = bias_mcsc1_mv
+let bias[11] = bias_pass_mv
+let bias[12] = bias_ptat_mv
+let bias[13] = amp_bd_mv
+let bias[14] = amp_n_tail_mv
+let bias[15] = amp_n_out_mv
+let bias[16] = amp_n_casc_mv
+let bias[17] = amp_n_mirror_mv
+let bias[18] = amp_p_tail_mv
+let bias[19] = amp_p_out_mv
+let bias[20] = amp_p_casc_mv
+let bias[21] = amp_p_mirror_mv
+let bias_margin_mv = vecmin(bias)
+print bias_m1_mv bias_m2_mv bias_mc1_mv bias_mc2_mv bias_mp1_mv bias_mp3_mv bias_mp4_mv bias_mp5_mv bias_mp6_mv bias_mcs1_mv bias_mcsc1_mv bias_pass_mv bias_ptat_mv
+print amp_bd_mv amp_n_tail_mv amp_n_out_mv amp_n_casc_mv amp_n_mirror_mv amp_p_tail_mv amp_p_out_mv amp_p_casc_mv amp_p_mirror_mv bias_margin_mv
 .endc

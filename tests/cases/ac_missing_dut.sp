@@ -1,5 +1,5 @@
 * AC measurement with no device under test must fail
-* expect-error
+* expect-error unknown subckt: xdut 
 .lib cornerMOSlv.lib mos_tt
 .param vdd=1.2
 .include ../../benches/rigs/ac.sp

@@ -6,6 +6,7 @@
 .param vdd=1.2
 .param v_x=0.5 v_outp=1.15 v_outn=0.6 v_ibls=0.45 v_gcg=0.75 v_mbg=0.25
 .param v_gt=0.6 v_n1d=0.25 v_gn1=0.45 v_gcc=0.8 v_gp1=0.6
+.param v_bias_d=0.6 v_mc1_d=0.6 v_mnm2_d=0.6
 .include stand_ins/biased_core.sp
 .include ../../benches/rigs/op.sp
 .end

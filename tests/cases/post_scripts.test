@@ -64,6 +64,24 @@ test wake-known {a tone that reaches full amplitude at 400 ns settles 300 ns aft
     removeFile wake.dat
 } -result "settle_ns = 300.0"
 
+# Amplitude still rising by 0.3 dB over the last 50 ns of a 1.5 us run
+proc creeping {t} {
+    set gain [expr {$t < 1.45e-6 ? 1.0 : pow(10, 0.3 * ($t - 1.45e-6) / 50e-9 / 20.0)}]
+    expr {$gain * 1e-3 * sin(2 * $::pi * 200e6 * $t)}
+}
+
+test wake-not-settled {a tone whose last ten periods spread by 0.3 dB fails} -setup {
+    rename output settled
+    rename creeping output
+    set path [write_table wake.dat 1.5e-6 25e-12 {output}]
+} -body {
+    exec tclsh [file join $post wake_settle.tcl] $path
+} -cleanup {
+    rename output creeping
+    rename settled output
+    removeFile wake.dat
+} -returnCodes error -match glob -result {*spread by 0.2* dB, more than 0.1 dB*}
+
 test wake-missing {no table fails} -body {
     exec tclsh [file join $post wake_settle.tcl] /nonexistent/wake.dat
 } -returnCodes error -match glob -result {*no table*}

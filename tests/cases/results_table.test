@@ -24,18 +24,18 @@ corners = ["typical"]
 test worst-min-first {a min row takes the smaller sample, listed first} -body {
     set csv [makeFile "row,where,value,unit,netlist\ngain,typical,31,mS,schematic\ngain,typical_sample_1,29,mS,schematic\ngain,typical_sample_2,35,mS,schematic\nnoise,typical,4.1,dB,schematic\n" values.csv]
     lindex [split [exec tclsh $tool $csv $config] \n] 2
-} -result {| gain | >= 30 | mS | 29 | not run | not run | schematic | ac |}
+} -result {| gain | >= 30 | mS | 29 (miss) | not run | not run | schematic | ac |}
 
 test worst-min-last {a min row takes the smaller sample, listed last} -body {
     set csv [makeFile "row,where,value,unit,netlist\ngain,typical,35,mS,schematic\ngain,typical_sample_1,31,mS,schematic\ngain,typical_sample_2,29,mS,schematic\nnoise,typical,4.1,dB,schematic\n" values.csv]
     lindex [split [exec tclsh $tool $csv $config] \n] 2
-} -result {| gain | >= 30 | mS | 29 | not run | not run | schematic | ac |}
+} -result {| gain | >= 30 | mS | 29 (miss) | not run | not run | schematic | ac |}
 
 test worst-max-both-orders {a max row takes the larger value in either order} -body {
     set first [makeFile "row,where,value,unit,netlist\nnoise,typical,4.6,dB,schematic\nnoise,typical_sample_1,4.2,dB,schematic\n" first.csv]
     set last [makeFile "row,where,value,unit,netlist\nnoise,typical,4.2,dB,schematic\nnoise,typical_sample_1,4.6,dB,schematic\n" last.csv]
     list [lindex [split [exec tclsh $tool $first $config] \n] 3] [lindex [split [exec tclsh $tool $last $config] \n] 3]
-} -result [list {| noise | <= 4.5 | dB | 4.6 | - | - | schematic | noise |} {| noise | <= 4.5 | dB | 4.6 | - | - | schematic | noise |}]
+} -result [list {| noise | <= 4.5 | dB | 4.6 (miss) | - | - | schematic | noise |} {| noise | <= 4.5 | dB | 4.6 (miss) | - | - | schematic | noise |}]
 
 test worst-min-signoff-form {samples written as signoff writes them, the least in the middle} -body {
     set csv [makeFile "row,where,value,unit,netlist\ngain,slow,33,mS,schematic\ngain,slow sample 1,32,mS,schematic\ngain,slow sample 2,30.5,mS,schematic\ngain,slow sample 3,34,mS,schematic\nnoise,typical,4.1,dB,schematic\n" values.csv]
@@ -85,5 +85,12 @@ test datasheet-no-markers {a datasheet without markers fails} -body {
     set csv [makeFile "row,where,value,unit,netlist\ngain,typical,31,mS,schematic\n" values.csv]
     exec tclsh $tool --datasheet $sheet $csv $config
 } -returnCodes error -match glob -result {*no results markers*}
+
+test miss-marks-only-misses {a value at its limit is met and unmarked, one beyond it is marked} -body {
+    set csv [makeFile "row,where,value,unit,netlist\ngain,typical,30,mS,schematic\nnoise,typical,4.5,dB,schematic\n" edge.csv]
+    set met [lrange [split [exec tclsh $tool $csv $config] \n] 2 3]
+    set csv [makeFile "row,where,value,unit,netlist\ngain,typical,29.99,mS,schematic\nnoise,typical,4.51,dB,schematic\n" edge.csv]
+    list {*}$met {*}[lrange [split [exec tclsh $tool $csv $config] \n] 2 3]
+} -result [list {| gain | >= 30 | mS | 30 | not run | not run | schematic | ac |} {| noise | <= 4.5 | dB | 4.5 | - | - | schematic | noise |} {| gain | >= 30 | mS | 29.99 (miss) | not run | not run | schematic | ac |} {| noise | <= 4.5 | dB | 4.51 (miss) | - | - | schematic | noise |}]
 
 cleanupTests

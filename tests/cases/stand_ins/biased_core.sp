@@ -7,7 +7,11 @@
 
 .subckt lnta rfin outp outn en vdd vss
 XCORE  rfin outp outn outp_i outn_i x ib_ls vdd vss  lnta_core
+XBIAS  vdd vss  lnta_bias
+XCMFB  vdd vss  lnta_cmfb
 .ends lnta
+
+.include biased_bias.sp
 
 .subckt lnta_core rfin outp outn outp_i outn_i x ib_ls vdd vss
 Vx      x       vss  {v_x}
