@@ -72,7 +72,7 @@ results:
 	tclsh tools/results_table.tcl --readme README.md $(RUN)/spec/values.csv \
 		signoff/jiant.limits.toml signoff/jiant.toml
 
-# Each block's shortest bench once at the crossings of the specification's
+# Every binding row's bench once at the crossings of the specification's
 # ranges that no locked corner covers; the figures go to doc/crossed_corners.txt
 crossed: layout
 	tools/crossed.sh doc/crossed_corners.txt

@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
 # ============================================================================
-# crossed.sh  each block's shortest bench once at the crossed corners
+# crossed.sh  every binding row's bench once at the crossed corners
 # ============================================================================
 #
 # Usage: tools/crossed.sh OUT_FILE
@@ -8,10 +8,13 @@
 # The crossings are the corners of the specification's ranges that no locked
 # corner covers: four supply and temperature crossings of the locked
 # process corners, and the passives crossed against the transistors
-# (crossed/jiant_passives.toml). Each bench runs once per crossing with no
-# mismatch, in its own folder, at most eight at a time, one ngspice thread
-# each. The record lists every pair in a fixed order; a pair that gave no
-# figure says why, and the script then exits non-zero.
+# (crossed/jiant_passives.toml). Every bench that a binding row of the
+# specification uses runs once per crossing with no mismatch, in its own
+# folder, at most eight at a time, one ngspice thread each. The model bench
+# is left out, because its row judges the fit against the same netlist
+# rather than the circuit. The record names the commit it ran on, lists
+# every pair in a fixed order, and says why a pair gave no figure; the
+# script then exits non-zero.
 
 set -u
 out=${1:?usage: tools/crossed.sh OUT_FILE}
@@ -19,7 +22,8 @@ work=build/crossed
 rm -rf "$work"
 mkdir -p "$work"
 
-benches="op ac cmfb startup wake"
+# The long transients start first, so that the short runs fill in around them
+benches="function wake noise ac op leak cmfb startup"
 crossings=(
     "signoff/jiant.toml|slow --at temp=105"
     "signoff/jiant.toml|fast --at vdd=1.08"
@@ -55,7 +59,9 @@ printf '%s\n' "${jobs[@]}" | xargs -P 8 -I{} bash -c 'run_one "$@"' _ {}
 
 status=0
 {
-    echo "# tools/crossed.sh (make crossed): signoff sim, one run a bench and crossing, no mismatch"
+    commit=$(git rev-parse --short HEAD 2>/dev/null || echo "no commit")
+    [ -n "$(git status --porcelain -- cells layout benches 2>/dev/null)" ] && commit="$commit with uncommitted changes to cells, layout or benches"
+    echo "# tools/crossed.sh (make crossed) on commit $commit: signoff sim, one run a bench and crossing, no mismatch"
     echo "# core extracted from its layout, other blocks schematic"
     for job in "${jobs[@]}"; do
         IFS='|' read -r index config bench corner <<< "$job"
