@@ -46,14 +46,19 @@ layout:
 		< /dev/null > build/layout/lnta_core.log 2>&1
 	@test -s build/layout/lnta_core.gds || { tail -20 build/layout/lnta_core.log; exit 1; }
 
-# Saturation margin of every core device at each corner
+# Saturation margin of every core device, and of the bias and amplifier
+# devices that set currents, at each corner. A missed row does not stop the
+# record; a run that printed no margins does.
 op: layout
 	@mkdir -p build
-	@echo "# make op: signoff sim $(CONFIG) op, core extracted, Vds - Vdsat in mV" > build/op_margins.txt
-	@for corner in $(CORNERS); do \
-		signoff sim $(CONFIG) op --corner $$corner --samples 0 > build/op_$$corner.log || exit 1; \
-		grep "^op $$corner:" build/op_$$corner.log >> build/op_margins.txt || exit 1; \
-	done
+	@{ echo "# make op on commit $$(git rev-parse --short HEAD): signoff sim $(CONFIG) op, no mismatch, core extracted, other blocks schematic, Vds - Vdsat in mV"; \
+	for corner in $(CORNERS); do \
+		signoff sim $(CONFIG) op --corner $$corner --samples 0 -j 1 --out build/signoff/jiant.op.$$corner > build/op_$$corner.log; \
+		log=build/signoff/jiant.op.$$corner/spec/op/$$corner/run.log; \
+		grep -q "^sat_margin_mv = " $$log || { echo "make op: no margins at $$corner" >&2; exit 1; }; \
+		printf 'op %s:' $$corner; \
+		awk '/^[a-z_0-9]+ = [-+0-9.e]+$$/ {printf " %s=%.1f", $$1, $$3}' $$log; echo; \
+	done; } > build/op_margins.txt
 	@mv build/op_margins.txt doc/op_margins.txt
 	@cat doc/op_margins.txt
 
