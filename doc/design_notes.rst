@@ -881,3 +881,57 @@ fitted rising part came out negative and the whole model bench would have
 stopped (review case M2). The rising part is now zero where the least-squares fit makes it
 negative, and the white part is then the weighted mean (noise_rise 0 at
 fast in the sign-off run of 92c1720).
+
+14. Receiver baseband and the function rows
+===========================================
+
+14.1 The baseband fixture was a voltage-mode load
+-------------------------------------------------
+
+The function rows failed at every corner on the extracted core (24.4, 20.6
+and 27.8 mS in the sign-off run of 92c1720). The bench fixture behind the
+mixer was 50 pF per node with a 1 kohm return, about 300 ohm at the 10 MHz
+beat, which the macro's output impedance (about 250 ohm with 1.9 pF on
+outp_i and 3.0 pF on outn_i at typical) cannot drive. A current-mode
+receiver presents a transimpedance amplifier's virtual ground there
+(Design of Wideband Architectures for Modern Communication Standards,
+section 8). The fixture is now that TIA input: 50 pF, and a noiseless
+one-pole op-amp of 60 dB and 1.5 GHz with 1 kohm and 15.9 pF in its
+feedback, its virtual ground at vdd/4. The feedback resistor is a
+transconductance, so the fixture adds no noise of its own. The static
+benches moved little (ac at typical, extracted core: Gm 44.9 mS, S11
+-11.65 dB, no mismatch), and the old fixture stays as the datasheet's
+application curve against the baseband's impedance.
+
+15. Bias and amplifier devices
+==============================
+
+15.1 Amplifier output mirrors at the edge of triode
+---------------------------------------------------
+
+When the operating-point bench first read the devices that set the bias
+and amplifier currents by name, the bottom devices of both amplifiers'
+low-voltage cascode output mirrors read -17, -31 and -4 mV of Vds - Vdsat
+at typical, slow and fast (op bench, schematic blocks, no mismatch). The
+mirror takes its cascode's Vgs from its own, so the bottom device keeps
+only the difference of the two. The bottom devices went from 4 to 8 um
+long, which helped at typical and fast but left slow at -8 mV, and the
+cascodes from 8 to 48 um wide. The bottom devices now read 40, 7 and
+76 mV, and the loop margins fell by 3 to 4 degrees (cmfb bench: 64.9,
+67.8 and 62.3 degrees at typical, slow and fast).
+
+15.2 Reference and replica cascodes at fast
+-------------------------------------------
+
+At fast the reference's cascode XMC1 reads -63 mV and the vb_n replica's
+cascode XMCSC1 -94 mV (op bench, schematic blocks, no mismatch). Both
+cascode gates sit on lines that rise with the supply (casref is fed from
+vdd through 10 kohm, 35 to 60 uA over the corners) while the gates of the
+devices below them fall with the fast threshold. XMC1's source then sits
+above what M1's gate allows, and vb_n falls below n1d (note 6.2). Lowering
+casref gives XMC1 its margin at fast but takes M1's at ss and 105 C
+(note 12.7), and feeding casref from the reference closes the loop that
+note 12.2 removed. Neither is fixed here. The reference current still meets
+its row at fast, and the gain imbalance, which MN1's replica sets, meets its
+row. Row bias_saturation reports these devices at every corner with
+mismatch and is listed in signoff/pending.
