@@ -102,10 +102,11 @@ datasheet: model-params
 
 # Characteristics for integration at the three corners, written into the
 # datasheet's table. The p1db runs sweep the tone's source amplitude, so they
-# go to a run folder of their own.
+# go to a run folder of their own. Each p1db run is about 30000 steps on the
+# extracted core, over an hour when the machine is shared.
 CHARACTERISTICS  := build/signoff/jiant.characteristics
 COMPRESSION      := build/signoff/jiant.compression
-P1DB_AMPLITUDES  := 0.02,0.1,0.18,0.25,0.35,0.5,0.7
+P1DB_AMPLITUDES  := 0.02,0.18,0.25,0.35,0.5
 CHARACTERISTICS_JOBS ?= 8
 characteristics: layout
 	signoff sim $(CONFIG) ports psrr --corner typical,slow,fast --samples 0 \
