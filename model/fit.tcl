@@ -222,17 +222,79 @@ proc fit::noise_figure_db {noise_fit frequency ratio} {
 # Third-order term
 # ----------------------------------------------------------------------------
 
+# One beat period from start. The tones and their third-order products then
+# all lie on whole periods of the window; tones that do not are refused.
+proc fit::beat_window {first_hz second_hz start} {
+    set beat [expr {abs($second_hz - $first_hz)}]
+    if {$beat <= 0} {error "tones at $first_hz and $second_hz Hz make no beat"}
+    set cycles [expr {$first_hz / $beat}]
+    if {abs($cycles - round($cycles)) > 1e-6} {
+        error "tones at $first_hz and $second_hz Hz are not whole periods of their beat"
+    }
+    return [list $start [expr {$start + 1.0 / $beat}]]
+}
+
+# Window of a sampled run, from its first sample to its last, which must
+# span the given window within half a sample. The last sample's printed time
+# may fall a rounding short of start + window, so the end is read, not added.
+proc fit::sampled_window {times window} {
+    if {[llength $times] < 2} {error "a run of [llength $times] samples has no window"}
+    set start [lindex $times 0]
+    set stop  [lindex $times end]
+    set step  [expr {[lindex $times 1] - $start}]
+    if {abs($stop - $start - $window) > $step / 2} {
+        error "samples span [expr {$stop - $start}] s, not $window s"
+    }
+    return [list $start $stop]
+}
+
+# Phasors of a two-tone run over one window: the tones at the pin (v1, v2),
+# the tones at the output (y1, y2), and the products at 2 f1 - f2 (lower)
+# and 2 f2 - f1 (upper)
+proc fit::two_tone {times inputs outputs first_hz second_hz start stop} {
+    set lower_hz [expr {2 * $first_hz - $second_hz}]
+    set upper_hz [expr {2 * $second_hz - $first_hz}]
+    set result [dict create]
+    foreach name {v1 v2 y1 y2 lower upper} signal {inputs inputs outputs outputs outputs outputs} \
+            f [list $first_hz $second_hz $first_hz $second_hz $lower_hz $upper_hz] {
+        dict set result $name [tone::phasor $times [set $signal] $f $start $stop]
+    }
+    return $result
+}
+
+# The larger of the two products' amplitudes, which sets the intercept
+proc fit::worst_product {lower upper} {
+    foreach value [list $lower $upper] {
+        if {![string is double -strict $value] || !($value > 0)} {error "product amplitude $value is not positive"}
+    }
+    return [expr {max($lower, $upper)}]
+}
+
 # Two tones V1 at f1 and V2 at f2 at the pin give, through a cubic at the
 # input y = x + c x^3 and the small-signal transfer H,
 #   Y(2 f1 - f2) = (3/4) c V1^2 conj(V2) H(2 f1 - f2)
 #   Y(2 f2 - f1) = (3/4) c V2^2 conj(V1) H(2 f2 - f1)
-# Arguments are phasors. Returns |c|, the mean of the two estimates.
+# Arguments are phasors. Returns |c| from the larger of the two estimates,
+# so that the model's intercept is that of the worse product.
 proc fit::cubic_size {v1 v2 lower upper h_lower h_upper} {
     set low  [div $lower [scale [mul [mul [mul $v1 $v1] [conj $v2]] $h_lower] 0.75]]
     set high [div $upper [scale [mul [mul [mul $v2 $v2] [conj $v1]] $h_upper] 0.75]]
-    set size [expr {([magnitude $low] + [magnitude $high]) / 2.0}]
-    if {$size <= 0} {error "no third-order products"}
-    return $size
+    return [worst_product [magnitude $low] [magnitude $high]]
+}
+
+# Growth of the third-order products between two tone levels, in dB per dB
+# of tone (3 for a cubic). Products on a settling bias, on a higher order or
+# on the numerical floor grow otherwise, and no intercept is taken from them.
+proc fit::third_order_growth {level_a third_a level_b third_b tolerance} {
+    foreach value [list $level_a $third_a $level_b $third_b] {
+        if {![string is double -strict $value] || !($value > 0)} {error "level or product $value is not positive"}
+    }
+    if {$level_a == $level_b} {error "both runs have the tone level $level_a"}
+    set growth [expr {log($third_b / $third_a) / log($level_b / $level_a)}]
+    if {abs($growth - 3) > $tolerance} {
+        error [format "third-order products grow by %.2f dB per dB of tone, not 3" $growth]
+    }
+    return $growth
 }
 
 # Whether the tones' own gain lies below the small-signal transfer H at their
@@ -244,11 +306,19 @@ proc fit::compressive {v1 v2 fundamental1 fundamental2 h1 h2} {
     return [expr {$large < $small}]
 }
 
-# Intercept amplitude at the pin from the fundamental and third-order
-# amplitudes of equal tones of amplitude a
+# Intercept amplitude from the fundamental and third-order amplitudes of
+# equal tones of amplitude a
 proc fit::intercept {a fundamental third} {
     if {$third <= 0 || $fundamental <= 0} {error "no tone or no intermodulation"}
     return [expr {$a * sqrt($fundamental / $third)}]
+}
+
+# Intercept of a two-tone run as available power, from the tones'
+# open-circuit amplitude at the source and the output's phasors
+proc fit::two_tone_dbm {source_volts phasors} {
+    set fundamental [expr {([magnitude [dict get $phasors y1]] + [magnitude [dict get $phasors y2]]) / 2}]
+    set third [worst_product [magnitude [dict get $phasors lower]] [magnitude [dict get $phasors upper]]]
+    return [available_dbm [intercept $source_volts $fundamental $third] 1.0]
 }
 
 # Available power in dBm from the source whose open-circuit amplitude puts

@@ -15,11 +15,25 @@ proc fail {message} {
 
 # Settings of the comparison
 set compare_hz   500e6
-set tone_hz      {480e6 520e6}
 set model_volts  0.01
 set wake_hz      200e6
 set wake_edge_s  100e-9
 set band_db      1.0
+
+# Two tones 10 MHz apart at two levels 10 dB apart. Closer tones give
+# slightly larger products but need longer runs (datasheet 8.3). Each run
+# starts from the operating point, ramps the tones in, and is read over one
+# beat period once the gate networks and amplifier N have settled.
+set tone_hz      {490e6 500e6}
+set tone_volts   {0.0158114 0.05}
+set tone_ramp_s  20e-9
+set tone_step_s  80e-12
+set settle_s     500e-9
+
+# The products must grow by 30 +/- 4 dB per 10 dB, which tells a cubic from
+# a square, a fifth order or a settling bias. At slow, where the 50 mV
+# products reach -34 dBc, they grow by about 32.5 dB.
+set growth_limit 0.4
 
 foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER PDK_ROOT} {
     if {![info exists ::env($name)]} {fail "$name is not set"}
@@ -42,8 +56,9 @@ if {![file exists $spiceinit]} {fail "no ngspice start-up file at $spiceinit"}
 file copy -force $spiceinit [file join $run .spiceinit]
 set ::env(PDK) ihp-sg13g2
 
-# One deck of the header, the blocks, the top level and a rig; returns the log
-proc simulate {name rig} {
+# One deck of the header, the blocks, the top level, the rig's parameters
+# and a rig; returns the log
+proc simulate {name rig {parameters {}}} {
     global run root
     set deck [file join $run $name.sp]
     set handle [open $deck w]
@@ -51,6 +66,7 @@ proc simulate {name rig} {
     puts $handle ".include $::env(SIGNOFF_HEADER)"
     puts $handle ".include $::env(SIGNOFF_NETLIST)"
     puts $handle ".include [file join $root cells lnta.sp]"
+    dict for {key value} $parameters {puts $handle ".param $key=[format %.6g $value]"}
     puts $handle ".include [file join $root $rig]"
     puts $handle ".end"
     close $handle
@@ -90,10 +106,20 @@ proc columns {table names} {
 }
 
 if {[catch {
+    lassign $tone_hz f1 f2
+    lassign [fit::beat_window $f1 $f2 $settle_s] window_start window_stop
+
     set log [simulate ac model/rigs/ac.sp]
     set supply_ma [figure $log supply_ma]
     simulate noise model/rigs/noise.sp
-    simulate tones model/rigs/tones.sp
+
+    # The table is read from a little before and to a little after the window
+    foreach name {tones_low tones_high} volts $tone_volts {
+        simulate $name model/rigs/tones.sp [dict create \
+            tone_volts $volts first_hz $f1 second_hz $f2 ramp_s $tone_ramp_s step_s $tone_step_s \
+            start_s [expr {$window_start - 1e-9}] stop_s [expr {$window_stop + 1e-9}]]
+        file rename -force [file join $run tones.dat] [file join $run $name.dat]
+    }
     set log [simulate leak benches/rigs/leak.sp]
     set power_down_ua [figure $log ipd_ua]
     simulate wake benches/rigs/wake.sp
@@ -149,21 +175,30 @@ if {[catch {
     lassign [columns [table noise.dat] {inoise ratio}] noise_hz densities noise_ratios
     set noise [fit::noise $noise_hz $densities $noise_ratios]
 
-    # Third-order term from the two tones, whole periods from 30 to 80 ns
-    lassign [columns [table tones.dat] {input output}] times inputs outputs
-    lassign $tone_hz f1 f2
+    # Third-order term over one settled beat period. The size comes from the
+    # lower level, once the products have grown as a cubic's between the
+    # two; the sign comes from the upper level's compression.
     set lower_hz [expr {2 * $f1 - $f2}]
     set upper_hz [expr {2 * $f2 - $f1}]
-    foreach name {v1 v2 y1 y2 lower upper} signal {inputs inputs outputs outputs outputs outputs} \
-            f [list $f1 $f2 $f1 $f2 $lower_hz $upper_hz] {
-        set $name [tone::phasor $times [set $signal] $f 30e-9 80e-9]
-    }
     foreach f [list $f1 $f2 $lower_hz $upper_hz] {
         if {![dict exists $point_transfer [expr {round($f / 1e6)}]]} {error "no transistor point at $f Hz"}
         set h($f) [dict get $point_transfer [expr {round($f / 1e6)}]]
     }
-    set cubic [fit::cubic_size $v1 $v2 $lower $upper $h($lower_hz) $h($upper_hz)]
-    if {[fit::compressive $v1 $v2 $y1 $y2 $h($f1) $h($f2)]} {set cubic [expr {-$cubic}]}
+    foreach name {tones_low tones_high} {
+        lassign [columns [table $name.dat] {input output}] times inputs outputs
+        set products($name) [fit::two_tone $times $inputs $outputs $f1 $f2 $window_start $window_stop]
+        set product_size($name) [fit::worst_product [fit::magnitude [dict get $products($name) lower]] \
+            [fit::magnitude [dict get $products($name) upper]]]
+    }
+    lassign $tone_volts low_volts high_volts
+    set growth [fit::third_order_growth $low_volts $product_size(tones_low) $high_volts $product_size(tones_high) $growth_limit]
+    dict with products(tones_low) {
+        set cubic [fit::cubic_size $v1 $v2 $lower $upper $h($lower_hz) $h($upper_hz)]
+    }
+    dict with products(tones_high) {
+        if {[fit::compressive $v1 $v2 $y1 $y2 $h($f1) $h($f2)]} {set cubic [expr {-$cubic}]}
+    }
+    set transistor_iip3 [fit::two_tone_dbm $high_volts $products(tones_high)]
 
     # Wake-up
     lassign [columns [table wake.dat] {output}] wake_times wake_values
@@ -230,21 +265,22 @@ if {[catch {
     # One tone: transconductance
     lassign [model_run model_tone [list +amplitude=$model_volts +first_hz=$compare_hz \
         +settle_ns=$settle_ns +window_ns=20]] times inputs differences
-    set start [lindex $times 0]
-    set stop  [expr {$start + 20e-9}]
+    lassign [fit::sampled_window $times 20e-9] start stop
     set model_gm [expr {[tone::amplitude $times $differences $compare_hz $start $stop]
                         / (2 * [tone::amplitude $times $inputs $compare_hz $start $stop])}]
     set error_db [expr {abs(20 * log10($model_gm / $transistor_gm))}]
 
-    # Two tones: intercept, referred to the source through the model's match
+    # Two tones over one beat period: intercept of the worse product, referred
+    # to the source through the model's match
+    set beat_s [expr {$window_stop - $window_start}]
     lassign [model_run model_tones [list +amplitude=$model_volts +first_hz=$f1 \
-        +second_hz=$f2 +settle_ns=$settle_ns +window_ns=25]] times inputs differences
-    set start [lindex $times 0]
-    set stop  [expr {$start + 25e-9}]
-    set fundamental [expr {([tone::amplitude $times $differences $f1 $start $stop]
-                          + [tone::amplitude $times $differences $f2 $start $stop]) / 2}]
-    set third [expr {([tone::amplitude $times $differences $lower_hz $start $stop]
-                    + [tone::amplitude $times $differences $upper_hz $start $stop]) / 2}]
+        +second_hz=$f2 +settle_ns=$settle_ns +window_ns=[expr {1e9 * $beat_s}]]] times inputs differences
+    lassign [fit::sampled_window $times $beat_s] start stop
+    set model_products [fit::two_tone $times $inputs $differences $f1 $f2 $start $stop]
+    set fundamental [expr {([fit::magnitude [dict get $model_products y1]]
+                          + [fit::magnitude [dict get $model_products y2]]) / 2}]
+    set third [fit::worst_product [fit::magnitude [dict get $model_products lower]] \
+        [fit::magnitude [dict get $model_products upper]]]
     set intercept [fit::intercept $model_volts $fundamental $third]
     set divider [fit::divider [dict get $parameters r_in] [dict get $parameters c_in] $compare_hz]
     set iip3 [fit::available_dbm $intercept $divider]
@@ -256,6 +292,11 @@ puts [format "gm_transistor_ms = %.4f" [expr {1e3 * $transistor_gm}]]
 puts [format "gm_model_ms = %.4f" [expr {1e3 * $model_gm}]]
 puts [format "gm_err_db = %.4f" $error_db]
 puts [format "iip3_dbm = %.3f" $iip3]
+puts [format "iip3_transistor_dbm = %.3f" $transistor_iip3]
+puts [format "im3_growth_db = %.2f" [expr {10 * $growth}]]
+if {$corner eq "typical"} {
+    puts [format "iip3_agree_db = %.3f" [expr {abs($iip3 - $transistor_iip3)}]]
+}
 puts [format "nf_model_db = %.3f" $noise_figure]
 puts [format "wake_tau_ns = %.2f" [expr {1e9 * $wake_tau}]]
 puts [format "delay_shift_ps = %.2f" [expr {1e12 * $delay_shift}]]

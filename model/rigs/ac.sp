@@ -31,7 +31,7 @@ let zin_im = imag(zin)
 let ratio = abs(v(rfin) / v(vsig))
 wrdata ac.dat gp_re gp_im gn_re gn_im zin_re zin_im ratio
 
-ac lin 7 440meg 560meg
+ac lin 13 440meg 560meg
 let gp_re = real(i(vsense_p) / v(rfin))
 let gp_im = imag(i(vsense_p) / v(rfin))
 let gn_re = real(i(vsense_n) / v(rfin))

@@ -146,6 +146,28 @@ test cubic-size-double {twice the products give twice the cubic} -body {
     format %.4f [fit::cubic_size $v1 $v2 [fit::scale $low 2] [fit::scale $high 2] {0.04 -0.01} {0.035 -0.02}]
 } -result 1.4000
 
+test cubic-size-worst {unequal products give the larger cubic, in either order} -body {
+    set v1 {0.02 0.01}
+    set v2 {-0.005 0.021}
+    set h_low {0.04 -0.01}
+    set h_high {0.035 -0.02}
+    set low2  [lindex [intermodulation 2.0 $v1 $v2 $h_low $h_high] 0]
+    set high3 [lindex [intermodulation 3.0 $v1 $v2 $h_low $h_high] 1]
+    set low3  [lindex [intermodulation 3.0 $v1 $v2 $h_low $h_high] 0]
+    set high2 [lindex [intermodulation 2.0 $v1 $v2 $h_low $h_high] 1]
+    list [format %.4f [fit::cubic_size $v1 $v2 $low2 $high3 $h_low $h_high]] \
+         [format %.4f [fit::cubic_size $v1 $v2 $low3 $high2 $h_low $h_high]]
+} -result {3.0000 3.0000}
+
+test worst-product {the larger of two unequal products, in either order} -body {
+    list [fit::worst_product 1e-5 3e-5] [fit::worst_product 3e-5 1e-5]
+} -result {3e-5 3e-5}
+
+test worst-product-missing {a zero, negative or garbled product fails} -body {
+    list [catch {fit::worst_product 0.0 1e-5}] [catch {fit::worst_product 1e-5 -2e-5}] \
+         [catch {fit::worst_product 1e-5 nan}] [catch {fit::worst_product {} 1e-5}]
+} -result {1 1 1 1}
+
 test compressive-both-ways {tones below their small-signal gain compress, above it expand} -body {
     set v1 {0.02 0.0}
     set v2 {0.0 0.02}
@@ -169,6 +191,106 @@ test intercept-missing {no intermodulation fails} -body {
 test available-power {1 V at the pin behind a divider of one half is 10 dBm available} -body {
     format %.3f [fit::available_dbm 1.0 0.5]
 } -result 10.000
+
+# ----------------------------------------------------------------------------
+# Two-tone runs
+# ----------------------------------------------------------------------------
+
+# Samples of two equal cosines of amplitude a at f1 and f2 and of their
+# image through g (x + c x^3), every step seconds from start over length
+proc cubic_run {a c g f1 f2 start length step} {
+    set times {}
+    set inputs {}
+    set outputs {}
+    set count [expr {round($length / $step)}]
+    for {set k 0} {$k <= $count} {incr k} {
+        set t [expr {$start + $k * $step}]
+        set x [expr {$a * cos(2 * $fit::pi * $f1 * $t + 0.3) + $a * cos(2 * $fit::pi * $f2 * $t - 1.1)}]
+        lappend times $t
+        lappend inputs $x
+        lappend outputs [expr {$g * ($x + $c * $x * $x * $x)}]
+    }
+    return [list $times $inputs $outputs]
+}
+
+test beat-window {tones 10 MHz apart on 10 MHz multiples read over 100 ns} -body {
+    lassign [fit::beat_window 490e6 500e6 300e-9] start stop
+    list [format %.1f [expr {1e9 * $start}]] [format %.1f [expr {1e9 * $stop}]]
+} -result {300.0 400.0}
+
+test beat-window-fraction {tones off whole periods of their beat are refused} -body {
+    fit::beat_window 495e6 505e6 300e-9
+} -returnCodes error -match glob -result {*not whole periods*}
+
+test beat-window-equal {equal tones make no beat} -body {
+    fit::beat_window 500e6 500e6 0
+} -returnCodes error -match glob -result {*no beat*}
+
+test sampled-window {samples spanning the window give its ends, short ones fail} -body {
+    set times {}
+    for {set k 0} {$k <= 400} {incr k} {lappend times [format %.6e [expr {1.89299e-6 + $k * 5e-12}]]}
+    lassign [fit::sampled_window $times 2e-9] start stop
+    list [expr {$start == [lindex $times 0] && $stop == [lindex $times end]}] \
+         [catch {fit::sampled_window [lrange $times 0 end-2] 2e-9}] [catch {fit::sampled_window {1e-9} 2e-9}]
+} -result {1 1 1}
+
+test two-tone-known {a known cubic gives its size and its intercept} -body {
+    lassign [cubic_run 0.01 -4.0 0.05 490e6 500e6 300e-9 100e-9 5e-12] times inputs outputs
+    set products [fit::two_tone $times $inputs $outputs 490e6 500e6 300e-9 400e-9]
+    set size [dict with products {fit::cubic_size $v1 $v2 $lower $upper {0.05 0.0} {0.05 0.0}}]
+    set compressive [dict with products {fit::compressive $v1 $v2 $y1 $y2 {0.05 0.0} {0.05 0.0}}]
+    # sqrt(4 / (3 * 4)) V into 50 ohm, -0.792 dBm, less 9/4 c a^2 of compression
+    set expected [expr {10 * log10(4.0 / 12 * (1 - 9e-4) / 400 / 1e-3)}]
+    list [format %.4f $size] $compressive [expr {abs([fit::two_tone_dbm 0.01 $products] - $expected) < 0.01}]
+} -result {4.0000 1 1}
+
+test two-tone-sign {an expanding cubic reads as expanding, with the same size} -body {
+    lassign [cubic_run 0.01 4.0 0.05 490e6 500e6 300e-9 100e-9 5e-12] times inputs outputs
+    set products [fit::two_tone $times $inputs $outputs 490e6 500e6 300e-9 400e-9]
+    list [format %.4f [dict with products {fit::cubic_size $v1 $v2 $lower $upper {0.05 0.0} {0.05 0.0}}]] \
+         [dict with products {fit::compressive $v1 $v2 $y1 $y2 {0.05 0.0} {0.05 0.0}}]
+} -result {4.0000 0}
+
+test two-tone-double {twice the cubic lowers the intercept by 3.01 dB} -body {
+    lassign [cubic_run 0.01 -4.0 0.05 490e6 500e6 300e-9 100e-9 5e-12] times inputs outputs
+    set one [fit::two_tone_dbm 0.01 [fit::two_tone $times $inputs $outputs 490e6 500e6 300e-9 400e-9]]
+    lassign [cubic_run 0.01 -8.0 0.05 490e6 500e6 300e-9 100e-9 5e-12] times inputs outputs
+    set two [fit::two_tone_dbm 0.01 [fit::two_tone $times $inputs $outputs 490e6 500e6 300e-9 400e-9]]
+    format %.2f [expr {$one - $two}]
+} -result 3.01
+
+test two-tone-outside {a window beyond the samples fails} -body {
+    lassign [cubic_run 0.01 -4.0 0.05 490e6 500e6 300e-9 50e-9 5e-12] times inputs outputs
+    fit::two_tone $times $inputs $outputs 490e6 500e6 300e-9 400e-9
+} -returnCodes error -match glob -result {*outside the data*}
+
+test growth-cubic {a cubic's products grow 3 dB per dB, levels in either order} -body {
+    set a 0.0158114
+    set b 0.05
+    set third_a [expr {0.75 * 4 * $a ** 3}]
+    set third_b [expr {0.75 * 4 * $b ** 3}]
+    list [format %.3f [fit::third_order_growth $a $third_a $b $third_b 0.2]] \
+         [format %.3f [fit::third_order_growth $b $third_b $a $third_a 0.2]]
+} -result {3.000 3.000}
+
+test growth-square {products growing 2 dB per dB are refused} -body {
+    fit::third_order_growth 0.0158114 1e-6 0.05 1e-5 0.2
+} -returnCodes error -match glob -result {*2.00 dB per dB*}
+
+test growth-double {one product off by a factor of 2 is refused, at either level} -body {
+    set a 0.0158114
+    set b 0.05
+    set third_a [expr {0.75 * 4 * $a ** 3}]
+    set third_b [expr {0.75 * 4 * $b ** 3}]
+    list [catch {fit::third_order_growth $a [expr {2 * $third_a}] $b $third_b 0.2}] \
+         [catch {fit::third_order_growth $a $third_a $b [expr {2 * $third_b}] 0.2}]
+} -result {1 1}
+
+test growth-missing {a missing, garbled or repeated level fails} -body {
+    list [catch {fit::third_order_growth 0.0158 0.0 0.05 1e-5 0.2}] \
+         [catch {fit::third_order_growth 0.0158 1e-7 abc 1e-5 0.2}] \
+         [catch {fit::third_order_growth 0.05 1e-7 0.05 1e-5 0.2}]
+} -result {1 1 1}
 
 # ----------------------------------------------------------------------------
 # Wake-up and the parameter file
