@@ -882,6 +882,42 @@ stopped (review case M2). The rising part is now zero where the least-squares fi
 negative, and the white part is then the weighted mean (noise_rise 0 at
 fast in the sign-off run of 92c1720).
 
+13.7 Cubic fitted inside the bias networks' settling
+----------------------------------------------------
+
+The fit read the third-order products 30 to 80 ns after the tones
+started, at 40 MHz spacing, and averaged the lower and upper products. The
+envelope at the beat moves the gate networks and amplifier N, so the
+products depend on both the time since the tones started and their
+spacing. At 40 MHz the mean of the two products read 21 percent high in
+that window and the upper product 61 percent high. Runs of the fit's rig at
+typical (extracted core, 50 mV per tone, each read over one beat period
+after the bias had settled) gave intercepts of 0.48, 0.77, 1.02 and
+2.44 dBm at 1, 5, 10 and 40 MHz spacing. The fit now uses tones at 490 and
+500 MHz ramped in from the operating point, read from 500 to 600 ns, at two
+levels with a check that the larger product grows by 30 dB per 10 dB, and
+takes the larger product. At 10 MHz the settled cubic is about twice the
+old fit's (12.6 against 5.9 /V^2 at typical). IM3 is worst below 10 MHz,
+where the model is optimistic by 0.25 dB at 5 MHz and 0.54 dB at 1 MHz. A
+fit at 1 MHz needs windows of 1 us, about 20 minutes more of transistor
+runs at each corner, which the CI budget does not hold, so the fit stays at
+10 MHz and the datasheet states the range.
+
+13.8 Tones off whole periods of the window
+------------------------------------------
+
+Tones at 495 and 505 MHz read over 100 ns lie on 49.5 periods, and the
+gain read from successive windows alternated between 54 and 43 mS. The
+fit now refuses tones that do not land on whole periods of its window.
+
+13.9 Products at slow grow faster than a cubic
+----------------------------------------------
+
+At slow the products grow by 32.5 dB per 10 dB between 15.8 and 50 mV per
+tone (the 50 mV products at -34 dBc), so the model's intercept at slow lies
+1.3 dB above the transistors' at 50 mV. The cubic comes from the 15.8 mV
+run, and the growth check allows 30 +/- 4 dB.
+
 14. Receiver baseband and the function rows
 ===========================================
 
