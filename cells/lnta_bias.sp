@@ -82,7 +82,7 @@ XRRFIN         rfin_rep   vss        vss             rppd          w=1u    l=21u
 * cascode gates sit on the cascode line, which settles with the reference,
 * because on vb_cg they stayed off while vb_cg charged the core's gate
 * filters, and vb_n overshot.
-XMP5           vb_n       pgate      vdd        vdd  sg13_lv_pmos  w=324u  l=1u     ng=81  $ 9 I_ref
+XMP5           vb_n       pgate      vdd        vdd  sg13_lv_pmos  w=360u  l=1u     ng=90  $ 10 I_ref
 XMCSC1         vb_n       cascode    mid_n      vss  sg13_lv_nmos  w=12u   l=0.13u  ng=1   $ MN1C fingers, 12 um, at its density
 XMCSC2         vb_n       cascode    mid_n      vss  sg13_lv_nmos  w=12u   l=0.13u  ng=1   $ unit 2 of 8
 XMCSC3         vb_n       cascode    mid_n      vss  sg13_lv_nmos  w=12u   l=0.13u  ng=1   $ unit 3 of 8

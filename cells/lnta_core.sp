@@ -35,15 +35,15 @@ XC_GCG    vg_cg   n1d      cap_cmim  w=58u l=58u                                
 * The seven units sit in their own n-well tied to outp_i. With the bulk at vdd
 * the body effect of the mirror lowers the outp_i resistance by about 8 %.
 * The mirror side runs at Vsd 0.95 V against 0.32 V on the diode side, and
-* the short-channel output resistance lifts beta from 3.5 to about 4. The
+* the short-channel output resistance lifts beta from 3.7 to about 4.5. The
 * CS pair is sized against that value.
 XMP_D1    x       mbg      outp_i  outp_i  sg13_lv_pmos  w=27u  l=0.13u ng=9    $ diode side, unit 1 of 2, wide for Vsd at 105 C
 XMP_D2    x       mbg      outp_i  outp_i  sg13_lv_pmos  w=27u  l=0.13u ng=9    $ diode side, unit 2 of 2
-XMP_M1    vss     mbg      outp_i  outp_i  sg13_lv_pmos  w=25.6u l=0.13u ng=8   $ mirror side, unit 1 of 5, beta 3.4
-XMP_M2    vss     mbg      outp_i  outp_i  sg13_lv_pmos  w=25.6u l=0.13u ng=8   $ mirror side, unit 2 of 5
-XMP_M3    vss     mbg      outp_i  outp_i  sg13_lv_pmos  w=25.6u l=0.13u ng=8   $ mirror side, unit 3 of 5
-XMP_M4    vss     mbg      outp_i  outp_i  sg13_lv_pmos  w=25.6u l=0.13u ng=8   $ mirror side, unit 4 of 5
-XMP_M5    vss     mbg      outp_i  outp_i  sg13_lv_pmos  w=25.6u l=0.13u ng=8   $ mirror side, unit 5 of 5
+XMP_M1    vss     mbg      outp_i  outp_i  sg13_lv_pmos  w=28.8u l=0.13u ng=8   $ mirror side, unit 1 of 5, beta 3.7
+XMP_M2    vss     mbg      outp_i  outp_i  sg13_lv_pmos  w=28.8u l=0.13u ng=8   $ mirror side, unit 2 of 5
+XMP_M3    vss     mbg      outp_i  outp_i  sg13_lv_pmos  w=28.8u l=0.13u ng=8   $ mirror side, unit 3 of 5
+XMP_M4    vss     mbg      outp_i  outp_i  sg13_lv_pmos  w=28.8u l=0.13u ng=8   $ mirror side, unit 4 of 5
+XMP_M5    vss     mbg      outp_i  outp_i  sg13_lv_pmos  w=28.8u l=0.13u ng=8   $ mirror side, unit 5 of 5
 
 * Amplifier P holds x at vref_x, a little above the CG's saturation edge. The
 * mirror gate sits V_ls below x, so the diode side keeps Vsd = Vsg - V_ls and
@@ -61,8 +61,8 @@ XMN_LSM   mbg     ib_ls    vss     vss     sg13_lv_nmos  w=40u  l=3u    ng=4    
 * its diffusion within 20 um of the n-well tie (rule LU.a); its gate
 * carries no signal.
 * The source resistor degenerates MP_T. Its drain noise current falls by
-* (1 + gm R)^2, about 2.3 here, and its output resistance rises, for 35 mV.
-XMP_T     outp_i  vg_t     tsrc    vdd     sg13_lv_pmos  w=1100u l=0.3u ng=110  $ 2.6 mA, wide for Vsd at 1.08 V and 105 C
+* (1 + gm R)^2, about 2.6 here, and its output resistance rises, for 52 mV.
+XMP_T     outp_i  vg_t     tsrc    vdd     sg13_lv_pmos  w=1320u l=0.3u ng=132  $ 3.1 mA, wide for Vsd at 1.08 V and 105 C
 XR_TS     vdd     tsrc     vss     rppd  w=40u  l=2.3u                          $ 15 ohm
 XR_T      vcmfb_p vg_t     vss     rppd  w=0.5u l=9.5u                          $ 5 kohm
 XC_T      vg_t    vdd      cap_cmim  w=75u l=75u                                $ 8.4 pF, also shunts the MP_T Cgd feedthrough
@@ -80,7 +80,7 @@ XC_T      vg_t    vdd      cap_cmim  w=75u l=75u                                
 * Fingers are 6 um on MN1 and MP1 and 12 um on MN1C: about 1 ohm of gate
 * resistance on MN1 across its 128 fingers, and half the extracted devices
 * of 3 um fingers. The bias replicas use the same finger widths.
-XMN1_1   n1d     vg_n1    vss     vss     sg13_lv_nmos  w=96u   l=0.13u ng=16   $ 64 replica units, 3.3 mA; eight instances average the L spread
+XMN1_1   n1d     vg_n1    vss     vss     sg13_lv_nmos  w=96u   l=0.13u ng=16   $ 64 replica units, 3.6 mA; eight instances average the L spread
 XMN1_2   n1d     vg_n1    vss     vss     sg13_lv_nmos  w=96u   l=0.13u ng=16   $ unit 2 of 8
 XMN1_3   n1d     vg_n1    vss     vss     sg13_lv_nmos  w=96u   l=0.13u ng=16   $ unit 3 of 8
 XMN1_4   n1d     vg_n1    vss     vss     sg13_lv_nmos  w=96u   l=0.13u ng=16   $ unit 4 of 8
@@ -116,7 +116,7 @@ XR_BP     vcmfb_n vg_p1    vss     rppd  w=0.5u l=19u                           
 * of node x to outn_i near 1 GHz.
 XC_OP     outp_i  outp     cap_cmim  w=75u l=75u m=8                            $ 68 pF, bottom plate on the mixer side
 XC_ON     outn_i  outn     cap_cmim  w=75u l=75u m=5                            $ 42 pF, bottom plate on the mixer side
-XC_TRIM   outn_i  vss      cap_cmim  w=34u l=34u                                $ 1.7 pF, matches the outp_i load phase
+XC_TRIM   outn_i  vss      cap_cmim  w=40u l=40u                                $ 2.4 pF, matches the outp_i load phase
 
 * ----------------------------------------------------------------------------
 * Enable logic and precharge pulse

@@ -757,7 +757,7 @@ set left_nets {vss vdd pc pre pre_b en en_b dly}
 
 # Multiplier units: diode side, mirror side and dummies
 set diode_unit  {27 0.13 9}
-set mirror_unit {25.6 0.13 8}
+set mirror_unit {28.8 0.13 8}
 
 # Enable logic, precharge bias and the pulse delay resistor
 row {
@@ -844,7 +844,7 @@ row {
         mos XMP_DUMMY2  outp_i  outp_i  outp_i  {*}$mirror_unit
     }
     group pmos vdd {
-        mos XMP_T     outp_i   vg_t     tsrc  1100 0.3   110
+        mos XMP_T     outp_i   vg_t     tsrc  1320 0.3   132
         mos XMP_PD2   vg_t     en       vdd   1    0.13  1
     }
     group nmos vss {
@@ -858,7 +858,7 @@ row {
     cap XC_CN     rfin     vg_n1    68  68
     cap_at [expr {[left_of XMP1_1] - 4.0}]
     cap XC_CP     rfin     vg_p1    58  58
-    cap XC_TRIM   outn_i   vss      34  34
+    cap XC_TRIM   outn_i   vss      40  40
     cap XC_GCC    vg_cc    vss      58  58
     cap_at [expr {[left_of XMN_PF] - 40.0}]
     cap XC_GCG    vg_cg    n1d      58  58

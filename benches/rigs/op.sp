@@ -41,9 +41,9 @@ Egp1     cgp1    0  xdut.xcore.vg_p1   0  1
 
 XPCG     cx      cgcg    crfin   0      sg13_lv_nmos  w=48u  l=0.13u ng=16   mm_ok=0
 XPD      cx      cmbg    coutp   coutp  sg13_lv_pmos  w=27u  l=0.13u ng=9    mm_ok=0
-XPM      0       cmbg    coutp   coutp  sg13_lv_pmos  w=25.6u l=0.13u ng=8    mm_ok=0
+XPM      0       cmbg    coutp   coutp  sg13_lv_pmos  w=28.8u l=0.13u ng=8    mm_ok=0
 XPLS     cmbg    cibls   0       0      sg13_lv_nmos  w=40u  l=3u    ng=4    mm_ok=0
-XPT      coutp   cgt     ctsrc   vdd    sg13_lv_pmos  w=1100u l=0.3u ng=110  mm_ok=0
+XPT      coutp   cgt     ctsrc   vdd    sg13_lv_pmos  w=1320u l=0.3u ng=132  mm_ok=0
 XPN1     cn1d    cgn1    0       0      sg13_lv_nmos  w=96u  l=0.13u ng=16   mm_ok=0
 XPN1C    coutn   cgcc    cn1d    0      sg13_lv_nmos  w=96u  l=0.13u ng=8    mm_ok=0
 XPP1     coutn   cgp1    vdd     vdd    sg13_lv_pmos  w=96u  l=0.13u ng=16   mm_ok=0
