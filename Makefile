@@ -106,14 +106,16 @@ datasheet: model-params
 # extracted core, over an hour when the machine is shared.
 CHARACTERISTICS  := build/signoff/jiant.characteristics
 COMPRESSION      := build/signoff/jiant.compression
-P1DB_AMPLITUDES  := 0.02,0.18,0.25,0.35,0.5
+P1DB_AMPLITUDES  ?= 0.02,0.18,0.25,0.35,0.5
+P1DB_CORNERS     ?= typical,slow,fast
 CHARACTERISTICS_JOBS ?= 8
 characteristics: layout
 	signoff sim $(CONFIG) ports psrr --corner typical,slow,fast --samples 0 \
 		-j $(CHARACTERISTICS_JOBS) --out $(CHARACTERISTICS)
-	signoff sim $(CONFIG) p1db --corner typical,slow,fast --samples 0 --at amp=$(P1DB_AMPLITUDES) \
+	signoff sim $(CONFIG) p1db --corner $(P1DB_CORNERS) --samples 0 --at amp=$(P1DB_AMPLITUDES) \
 		-j $(CHARACTERISTICS_JOBS) --out $(COMPRESSION)
-	tclsh tools/characteristics.tcl --datasheet doc/datasheet.rst $(CHARACTERISTICS) $(COMPRESSION)
+	tclsh tools/characteristics.tcl --datasheet doc/datasheet.rst --p1db-corners $(P1DB_CORNERS) \
+		$(CHARACTERISTICS) $(COMPRESSION)
 
 # Application curve: Gm through the switching mixer against rbb at typical,
 # with the static Gm at 510 MHz from a psrr run beside it. Each rbb run is

@@ -3,13 +3,16 @@
 # characteristics.tcl  integration characteristics table from bench runs
 # ============================================================================
 
-# Usage: tclsh tools/characteristics.tcl [--datasheet FILE] RUN_FOLDER...
+# Usage: tclsh tools/characteristics.tcl [--datasheet FILE]
+#            [--p1db-corners CORNERS] RUN_FOLDER...
 # Reads the figures that the ports, psrr and p1db benches printed in each
 # run's spec/BENCH/POINT/run.log and post.log, and writes a reStructuredText
 # csv-table, between the characteristics markers of FILE or to standard
 # output. signoff's values.csv holds only the figures of [[spec]] rows, and
 # these benches have none. The 1 dB compression point is found across the
-# amplitudes of the p1db runs at each corner.
+# amplitudes of the p1db runs at each corner. --p1db-corners names the
+# corners that the p1db sweep ran at (all three by default); the others read
+# "not run".
 
 source [file join [file dirname [file normalize [info script]]] doc_tables.tcl]
 
@@ -146,15 +149,28 @@ proc compression {points corner} {
 # ----------------------------------------------------------------------------
 
 set target ""
-if {[lindex $argv 0] eq "--datasheet"} {
-    set target [lindex $argv 1]
+set p1db_corners $corners
+while {[lindex $argv 0] in {--datasheet --p1db-corners}} {
+    if {[lindex $argv 0] eq "--datasheet"} {
+        set target [lindex $argv 1]
+    } else {
+        set p1db_corners [split [lindex $argv 1] ,]
+        foreach corner $p1db_corners {
+            if {$corner ni $corners} {fail "--p1db-corners: no corner $corner"}
+        }
+    }
     set argv [lrange $argv 2 end]
 }
-if {[llength $argv] < 1} {fail "usage: characteristics.tcl \[--datasheet FILE\] RUN_FOLDER..."}
+if {[llength $argv] < 1} {fail "usage: characteristics.tcl \[--datasheet FILE\] \[--p1db-corners CORNERS\] RUN_FOLDER..."}
 set points [read_runs $argv]
 
 foreach corner $corners {
-    lassign [compression $points $corner] found($corner,p1db_dbm) found($corner,drift_db)
+    if {$corner in $p1db_corners} {
+        lassign [compression $points $corner] found($corner,p1db_dbm) found($corner,drift_db)
+    } else {
+        set found($corner,p1db_dbm) "not run"
+        set found($corner,drift_db) "not run"
+    }
 }
 
 set lines {}

@@ -143,6 +143,24 @@ test short-sweep {fewer than three amplitudes fail} -setup {
     removeDirectory run
 } -returnCodes error -match glob -result {*p1db has 2 runs at fast*}
 
+test p1db-one-corner {a sweep declared at typical alone leaves the other corners not run} -setup {
+    set run [fake_run run]
+    fake_sweep $run typical $falling
+} -body {
+    row [exec tclsh $tool --p1db-corners typical $run] "Input 1 dB compression, 500 MHz"
+} -cleanup {
+    removeDirectory run
+} -result {"Input 1 dB compression, 500 MHz", "dBm", "-8", "not run", "not run", "p1db"}
+
+test p1db-declared-corner-missing {a declared corner without a sweep still fails} -setup {
+    set run [fake_run run]
+    fake_sweep $run typical $falling
+} -body {
+    exec tclsh $tool --p1db-corners typical,slow $run
+} -cleanup {
+    removeDirectory run
+} -returnCodes error -match glob -result {*p1db has 0 runs at slow*}
+
 test missing-run {a folder with no runs fails} -body {
     exec tclsh $tool /nonexistent/run
 } -returnCodes error -match glob -result {*no bench runs*}
