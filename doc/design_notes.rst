@@ -971,3 +971,168 @@ note 12.2 removed. Neither is fixed here. The reference current still meets
 its row at fast, and the gain imbalance, which MN1's replica sets, meets its
 row. Row bias_saturation reports these devices at every corner with
 mismatch and is listed in signoff/pending.
+
+16. Noise at the hot, low-supply crossings
+==========================================
+
+16.1 Contributions before the change
+------------------------------------
+
+With the TIA baseband the noise bench read 4.744 dB at ss, 1.08 V, 105 C,
+4.518 dB at ff, 1.08 V, 105 C, 4.387 dB at fast and 3.836 dB at typical,
+each the worst point from 0.2 to 0.9 GHz and each at 900 MHz. The noise
+split bench (``signoff sim signoff/jiant.toml noise_split``, extracted
+core) gives every device group's F - 1 at 900 MHz, before (commit 94d0923)
+and after the change of 16.2 (commit 480e99c, whose noise differs from the
+final circuit's by less than 0.002 dB at both crossings).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 13 13 13 13 13 13
+
+   * - Group
+     - ss, 105 C before
+     - ss, 105 C after
+     - ff, 1.08 V before
+     - ff, 1.08 V after
+     - fast before
+     - fast after
+   * - MP_D
+     - 0.339
+     - 0.406
+     - 0.377
+     - 0.447
+     - 0.392
+     - 0.466
+   * - MP_M
+     - 0.215
+     - 0.205
+     - 0.204
+     - 0.191
+     - 0.205
+     - 0.192
+   * - MP_T
+     - 0.180
+     - 0.146
+     - 0.161
+     - 0.128
+     - 0.149
+     - 0.118
+   * - R_TS
+     - 0.063
+     - 0.062
+     - 0.059
+     - 0.056
+     - 0.059
+     - 0.057
+   * - MN1
+     - 0.274
+     - 0.240
+     - 0.251
+     - 0.221
+     - 0.242
+     - 0.212
+   * - MP1
+     - 0.305
+     - 0.251
+     - 0.309
+     - 0.260
+     - 0.296
+     - 0.248
+   * - R_SINK
+     - 0.171
+     - 0.171
+     - 0.209
+     - 0.209
+     - 0.209
+     - 0.209
+   * - Mixer switches
+     - 0.316
+     - 0.337
+     - 0.164
+     - 0.174
+     - 0.102
+     - 0.108
+   * - MN_LS
+     - 0.042
+     - 0.043
+     - 0.037
+     - 0.039
+     - 0.037
+     - 0.038
+   * - MN_CG
+     - 0.042
+     - 0.047
+     - 0.020
+     - 0.022
+     - 0.017
+     - 0.018
+   * - NF (dB)
+     - 4.744
+     - 4.682
+     - 4.518
+     - 4.441
+     - 4.387
+     - 4.315
+
+The common-gate device's noise stays cancelled (0.02 to 0.05). The rest
+falls into three shares of similar size: the current multiplier with MP_T
+(0.8), the common-source pair (0.5) and, at 900 MHz and ss, 105 C, the
+mixer's switches (0.3). The switches' channel noise drives the macro's
+output admittance, so their term grows with frequency, with the switches'
+resistance when hot at low supply, and with the capacitance on outp_i and
+outn_i.
+
+16.2 Attempts
+-------------
+
+Except where the entry says drawn, each attempt is a hand edit of the
+extracted netlist in a copy of a sign-off run folder, run again in
+ngspice at ss, 1.08 V, 105 C.
+
+1. XC_TRIM removed: 4.421 dB, the mixer term falling from 0.316 to 0.150,
+   but 22.3 degrees of phase imbalance and 2.38 dB of gain imbalance. At
+   28 um: 4.610 dB and 8.7 degrees. Not kept.
+2. Mirror units 20 percent narrower: 4.712 dB, with MP_T at -31.8 mV and
+   1.08 dB of gain imbalance. Not kept.
+3. An RC filter (1 kohm, 4 pF) on the level-shift sink's drain: 4.868 dB,
+   because the resistor's own noise at mbg is larger than the sink's. Not
+   kept.
+4. 1 or 2.5 pF on n1d in place of the trim: 20.2 and 17.3 degrees of phase
+   imbalance, 4.654 dB at 2.5 pF. Not kept.
+5. Common-source current and beta (drawn). 20 percent more current with
+   beta 10 percent higher gave 4.447 dB but 1.22 dB of gain imbalance.
+   9 I_ref with 25.6 um mirror units and MP_T at 1100 um put 2 of 30
+   samples above 10 degrees of phase at typical. Kept: MN1 at 10 I_ref
+   (3.6 mA, XMP5 360 um), mirror units 28.8 um (beta about 3.7), MP_T
+   1320 um, XC_TRIM 40 um for the phase. 4.681 and 4.439 dB at the two
+   crossings, 4.315 dB at fast, 9.1 mW at typical.
+
+The ff, 1.08 V, 105 C crossing now meets the 4.5 dB row. The ss, 1.08 V,
+105 C crossing still reads 4.681 dB and is listed in signoff/pending.
+None of the attempts reached the 0.3 dB of margin that was aimed for.
+
+16.3 Why the trim holds the noise
+---------------------------------
+
+The p side is slow. Node x has gm_d of about 5.1 mS against about 0.35 pF,
+a pole near 2.3 GHz at ss, 105 C. At fast, taking 150 fF from x or mbg
+moves the phase difference at 1 GHz from -6.3 to +0.8 degrees, while the
+same 300 fF taken from outp_i moves it only to -4.2 degrees. The
+capacitance on x and mbg is mostly in the devices: the common-gate
+drains' overlap (about 130 fF), the mirror drains' overlap to vss
+(36 fF), the level-shift sink (28 fF) and XC_LS's bottom plate (36 fF),
+with about 60 fF of wiring. The phase therefore sets the capacitance on
+outn_i, and the mixer term grows with it. At equal phase margin more
+common-source current buys about 0.07 dB. A faster node x is what would
+reach 4.2 dB, and it was not found here.
+
+16.4 Saturation row lost to reshuffled mismatch draws
+-----------------------------------------------------
+
+Adding MP_T fingers changed the extracted device order, and with it which
+mismatch draw each device gets. XMN_LSM then read -2.3 mV on sample 10 at
+slow, with its nominal margin unchanged (23.1 mV) and a spread of 16 mV.
+XR_LS went from 80 to 78 um, which gives it 3.3 mV and costs MP_T about
+5 mV at both hot crossings. Any change to the core's device list can move
+the draws like this again.
