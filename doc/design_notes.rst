@@ -972,6 +972,16 @@ its row at fast, and the gain imbalance, which MN1's replica sets, meets its
 row. Row bias_saturation reports these devices at every corner with
 mismatch and is listed in signoff/pending.
 
+15.3 Amplifier N's output cascode at ss, 1.08 V, 105 C
+-------------------------------------------------------
+
+With mismatch at ss, 1.08 V and 105 C (``signoff sim signoff/jiant.toml op
+--corner slow --at temp=105 --samples 30``, commit 0b0f98e) amplifier N's
+output cascode XMNC2 reads -17 to -69 mV in every sample. vcmfb_n sits low
+there to drive MP1, and the wider cascodes of 15.1 raise the mirror's inner
+node. The locked corners keep 142 mV or more. It is not fixed here and is
+listed in signoff/pending.
+
 16. Noise at the hot, low-supply crossings
 ==========================================
 
@@ -1136,3 +1146,14 @@ slow, with its nominal margin unchanged (23.1 mV) and a spread of 16 mV.
 XR_LS went from 80 to 78 um, which gives it 3.3 mV and costs MP_T about
 5 mV at both hot crossings. Any change to the core's device list can move
 the draws like this again.
+
+16.5 The model's intercept after the change
+-------------------------------------------
+
+The model bench's agreement row read 0.46 dB at typical on the circuit
+before the change and 1.32 dB after it (model 1.42 dBm, transistors
+0.11 dBm; sign-off run of 0b0f98e). The transistors' third-order products
+now grow by 32.5 dB per 10 dB between 15.8 and 50 mV per tone, against 29.0
+dB before, so a term above the third order shows at 50 mV. The model's
+cubic comes from the 15.8 mV run and the comparison from the 50 mV run, so
+the row now measures that growth. It is listed in signoff/pending.
