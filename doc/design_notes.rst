@@ -970,7 +970,10 @@ casref gives XMC1 its margin at fast but takes M1's at ss and 105 C
 note 12.2 removed. Neither is fixed here. The reference current still meets
 its row at fast, and the gain imbalance, which MN1's replica sets, meets its
 row. Row bias_saturation reports these devices at every corner with
-mismatch and is listed in signoff/pending.
+mismatch and is listed in signoff/pending. With mismatch XMCSC1 reaches
+-118 mV at fast, and at slow the amplifiers' bias diode XMBD, which runs
+at about 0.19 V of drain voltage by design (note 2.7) and keeps 2.2 mV
+nominal, reaches -35 mV (sign-off run of 0b0f98e, 30 samples).
 
 15.3 Amplifier N's output cascode at ss, 1.08 V, 105 C
 -------------------------------------------------------
