@@ -111,7 +111,7 @@ the extracted core.
 
 | Figure | Typical | Slow | Fast | Run |
 |---|---|---|---|---|
-| pad and routing on rfin with S11 still at -10 dB or below | @PAD_T@ | @PAD_S@ | @PAD_F@ | `signoff sim signoff/jiant.toml pad --corner C --samples 0 --at cpad=200f,300f,400f` at commit 0b0f98e |
+| pad and routing on rfin with S11 still at -10 dB or below | 300 fF (-10.19 dB) | 300 fF (-10.25 dB) | 300 fF (-10.04 dB) | `signoff sim signoff/jiant.toml pad --corner C --samples 0 --at cpad=200f,300f,400f` at commit 0b0f98e |
 | noise figure at the worst crossing, ss, 1.08 V, 105 C | | 4.68 dB (miss) | | `make crossed` at commit 0b0f98e |
 | MP_T's saturation margin at ss, 1.08 V, 105 C | | -11.4 mV nominal, -92.9 mV worst of 30 | | `signoff sim signoff/jiant.toml op --corner slow --at temp=105 --samples 30` at commit 0b0f98e |
 
@@ -119,7 +119,7 @@ The crossed corners are in `doc/crossed_corners.txt` (`make crossed`,
 extracted core). @CROSSED_README@ The core's layout passes DRC and LVS, and
 the planted open mirror drain fails LVS, in
 `signoff run signoff/jiant_core.toml` of the same CI run, which also holds
-core_gm; the core's area is @AREA@ um^2.
+core_gm; the core's area is 302 956 um^2.
 
 ## 2. Use
 
