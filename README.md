@@ -116,7 +116,7 @@ the extracted core.
 | MP_T's saturation margin at ss, 1.08 V, 105 C | | -11.4 mV nominal, -92.9 mV worst of 30 | | `signoff sim signoff/jiant.toml op --corner slow --at temp=105 --samples 30` at commit 0b0f98e |
 
 The crossed corners are in `doc/crossed_corners.txt` (`make crossed`,
-extracted core). @CROSSED_README@ The core's layout passes DRC and LVS, and
+extracted core). The noise figure was run at all six crossings and misses the 4.5 dB row only at ss, 1.08 V and 105 C (4.68 dB; 4.44, 3.12, 3.18, 3.37 and 4.27 dB at the others). The ac, op, leak, cmfb and startup benches gave their figures at three crossings; the function and wake benches, and the rest at the other three crossings, were stopped unfinished for machine time and are not recorded. The core's layout passes DRC and LVS, and
 the planted open mirror drain fails LVS, in
 `signoff run signoff/jiant_core.toml` of the same CI run, which also holds
 core_gm; the core's area is 302 956 um^2.
