@@ -18,13 +18,14 @@ unless the limits file says otherwise.
 
 .. list-table::
    :header-rows: 1
-   :widths: 4 8 34 30 24
+   :widths: 4 8 28 26 18 16
 
    * - Id
      - Severity
      - Failing case
      - Fix
      - Covered by
+     - Status
    * - R1
      - blocker
      - One setpoint near vdd/2 for both error amplifiers put outp_i at 0.54 V
@@ -34,6 +35,9 @@ unless the limits file says otherwise.
        of MP_T at the edge of saturation.
      - Row saturation (every core device's Vds - Vdsat, bench op) and the
        recorded margins of ``make op``; rows gm and s11.
+     - Fixed: amplifier P holds x at vref_x (design notes 8.1). Rows gm and
+       s11 met at every corner; row saturation met with 30 samples (52.2, 3.6
+       and 21.0 mV at typical, slow and fast).
    * - R2
      - blocker
      - A 50 kohm gate resistor on MP1 capped its coupling capacitor near
@@ -44,6 +48,8 @@ unless the limits file says otherwise.
        the amplifier output and unity gain at or below a quarter of the gate
        pole.
      - Rows cmfb_stability, gm, gain_imbalance and wake.
+     - Fixed: 5 to 7 pF with 5 to 10 kohm. Rows cmfb_stability (68.4, 71.3 and
+       65.3 degrees), gm, gain_imbalance and wake met at every corner.
    * - R3
      - major
      - The noise budget needed overdrives in the current multiplier and MP_T
@@ -53,6 +59,8 @@ unless the limits file says otherwise.
        recomputed at 0.2 V of overdrive, and beta was raised to 2.5.
      - Row nf at every corner; the per-device contributions of the noise
        bench in the design notes.
+     - Row nf met at the locked corners (3.76, 3.46 and 4.31 dB); ss, 1.08 V,
+       105 C still reads 4.68 dB (section 7, W3).
    * - R4
      - major
      - 115 to 250 fF on node x put its pole at 3 to 7 GHz and the
@@ -61,6 +69,8 @@ unless the limits file says otherwise.
        budget taken as the difference between the paths, and a cascoded
        common-source pair held in reserve.
      - Row phase_imbalance with 30 mismatch samples at each corner.
+     - Node x carries about 0.35 pF, balanced by XC_TRIM on outn_i. Row
+       phase_imbalance met with 30 samples (8.50, 7.00 and 7.73 degrees).
    * - R5
      - major
      - A strong-inversion reference sets gm for its own device while the
@@ -69,7 +79,9 @@ unless the limits file says otherwise.
      - The reference's gm-setting device is a scaled replica of MN_CG at the
        same length and current density, and MN1 runs at that density.
      - Row gain_imbalance at slow (-40 C) and fast (105 C); the crossed
-       corners, which are still pending.
+       corners (``make crossed``).
+     - Row gain_imbalance met with 30 samples (0.41, 0.70 and 0.50 dB); the
+       crossings are in doc/crossed_corners.txt.
    * - R6
      - major
      - A resistive level shift fed from the constant-gm current grows with
@@ -78,12 +90,16 @@ unless the limits file says otherwise.
      - The level-shift current is a PMOS threshold less a margin over an rppd
        in the bias block, and the shift is that current in a matching rppd.
      - Row saturation at fast; row gain_imbalance at fast.
+     - Row saturation met at fast with 30 samples, MP_D included; row
+       gain_imbalance met at fast.
    * - R7
      - major
      - A 50 kohm isolation resistor into MP_T's gate added noise worth
        F - 1 of 0.10 at 200 MHz and the same loop problem as R2.
      - MP_T's gate filter is about 5 kohm with 5 pF or more.
      - Rows nf and cmfb_stability.
+     - Fixed: MP_T's gate filter is 5 kohm with 8.4 pF. Rows nf and
+       cmfb_stability met.
    * - R8
      - major
      - ngspice takes the source resistor's noise at the circuit temperature,
@@ -93,6 +109,7 @@ unless the limits file says otherwise.
        dtemp from the corner temperature after the operating point.
      - Test cases noise_resistor_105c (a bare 50 ohm series resistor reads
        3.62 dB) and noise_resistor_27c.
+     - Fixed: test cases noise_resistor_105c and noise_resistor_27c pass.
 
 The fixes hold in the circuit as built, with three departures. Node x carries
 about 0.4 pF rather than 100 fF (design notes 3.5), and the phase imbalance
@@ -111,13 +128,14 @@ shows it, and the table gives the result.
 
 .. list-table::
    :header-rows: 1
-   :widths: 4 8 34 30 24
+   :widths: 4 8 28 26 18 16
 
    * - Id
      - Severity
      - Failing case
      - Fix
      - Covered by
+     - Status
    * - S1
      - major
      - After power-down the PMOS gates of MP1 and MP_T sit at vdd, and an
@@ -129,16 +147,19 @@ shows it, and the table gives the result.
        to the gate voltages of scaled PMOS replicas of MP1 and MP_T through
        switches, then releases them to the amplifiers.
      - Row wake at every corner.
+     - Fixed: row wake met at every corner (480, 775 and 375 ns).
    * - S2
      - major
      - The rows that the specification binds to the extracted core run on
        benches that load the schematic only, so added layout capacitance on
        rfin (0.9 pF costs S11 at 1 GHz) would pass unseen.
-     - Not built yet. The drawn core's pending entry carries the rule: the
+     - Built with the drawn core: the
        ac (with mismatch), noise and model benches instantiate the lnta_core
        netlist extracted in the same run and fail when it is missing.
-     - Pending entry drawn_core; until then every row is reported as met or
-       missed on the schematic.
+     - Every row of signoff/jiant.toml on the core extracted in the same
+       run.
+     - Fixed: every bench of signoff/jiant.toml simulates the core extracted
+       in the same run.
    * - S3
      - major
      - The common-gate branch alone recharges the external 1 nF block to
@@ -149,6 +170,7 @@ shows it, and the table gives the result.
        a pulse of about 290 ns after enable. Its capacitance is in the S11
        row.
      - Row wake at every corner.
+     - Fixed: row wake met at every corner.
 
 3. Review of the common-gate gate drive
 =======================================
@@ -160,18 +182,19 @@ change with its measured figures. It reran the change's benches on the
 schematic and worked the cases below. C2 was then taken up at its cause
 (design notes 6.1): MN1's replica is cascoded to run at MN1's Vds, and the
 gain imbalance before mismatch fell to 0.28, 0.82 and 1.09 dB at typical,
-slow and fast. The other cases are not fixed, and each stands in
-signoff/pending under the row or part it affects.
+slow and fast. The other cases were taken up later; the status column
+gives where each stands.
 
 .. list-table::
    :header-rows: 1
-   :widths: 4 8 34 30 24
+   :widths: 4 8 28 26 18 16
 
    * - Id
      - Severity
      - Failing case
      - Suggested fix
      - Covered by
+     - Status
    * - C1
      - blocker
      - At 1.08 V and 105 C the common-gate device leaves saturation. Its
@@ -181,7 +204,9 @@ signoff/pending under the row or part it affects.
        ss S11 reads -7.7 to -9.1 dB and wake takes 1150 ns. The locked fast
        corner (1.32 V) shows only 2.6 mV of margin.
      - Set x from rfin plus a saturation voltage rather than from vdd.
-     - The crossed corners (pending); row saturation at fast.
+     - The crossed corners (``make crossed``); row saturation at fast.
+     - Fixed by the headroom change of section 5 (V1). MN_CG keeps its margin
+       at every locked corner and crossing (doc/crossed_corners.txt).
    * - C2
      - blocker
      - Gain imbalance before mismatch is 1.63 dB at slow and 2.09 dB at
@@ -192,6 +217,7 @@ signoff/pending under the row or part it affects.
        10 percent. gm_MN1 / gm_CG goes from 3.82 to 5.59.
      - Bias MN1's replica at MN1's own drain voltage.
      - Row gain_imbalance at slow and fast with 30 samples.
+     - Fixed (design notes 6.1); row gain_imbalance met with 30 samples.
    * - C3
      - blocker
      - Phase imbalance is 9.88 degrees at typical before mismatch, and six
@@ -199,19 +225,24 @@ signoff/pending under the row or part it affects.
        gives 10.6 degrees.
      - Cut the lag on node x, or match it on outn_i with margin.
      - Row phase_imbalance with 30 samples, and on the extracted core.
+     - Fixed on the extracted core: row phase_imbalance met with 30 samples.
    * - C4
      - blocker
      - The switching mixer costs 2.9 to 3.6 dB against the static figure, so
        Gm through it is 25.1 mS at slow and 30.1 mS at typical.
      - Raise the slow-corner Gm or cut the mixer loss.
      - Rows function and function_typical.
+     - Fixed with the TIA baseband (section 7, W1): rows function_typical and
+       function met.
    * - C5
      - major
      - rfin carries 1.48 to 1.75 pF against the plan's 1.35 pF, leaving 210
        to 230 fF before S11 reaches -10 dB at 1 GHz. Typical at 1.08 V
        reads -10.27 dB.
      - Budget rfin's capacitance against the estimated extraction.
-     - Row s11 on the extracted core (pending drawn_core).
+     - Row s11 on the extracted core.
+     - Row s11 met on the extracted core (-11.32, -11.61 and -10.92 dB); 300
+       fF of pad keeps it at every corner (pad bench, datasheet section 7).
    * - C6
      - minor
      - The common-gate gate follows n1d with a ratio of only 0.83 at 1 GHz,
@@ -219,6 +250,7 @@ signoff/pending under the row or part it affects.
        input conductance is 15 to 17.7 mS rather than 20 mS.
      - Move the precharge copy's gate off vg_cg.
      - Row s11.
+     - Fixed: the precharge copy has its own gate resistor (V8).
 
 The reading found the noise cancelling intact (the common-gate device gives
 1.1 percent and MN1C 0.5 percent of the output noise at 900 MHz, typical),
@@ -256,7 +288,9 @@ commit, all on the extracted core unless the entry says otherwise.
        rfin by amplifier P; level shift with an I_ref share; MP_T 880 um.
        Reviewed before it was built (section 5).
      - Row saturation with 30 samples at every corner; ``make crossed``.
-     - Fixed at the locked corners: smallest margin over 30 samples 46, 1.8 and 14.9 mV at typical, slow and fast, the least on XMN_LSM at slow (op bench, extracted). The crossed corners are in design notes 12.4.
+     - Fixed at the locked corners: smallest margin over 30 samples 52.2, 3.6
+       and 21.0 mV at typical, slow and fast (op bench, extracted). MP_T at
+       ss, 1.08 V, 105 C is listed (H1).
    * - V2
      - blocker
      - At slow every operating point needed ngspice's transient fallback,
@@ -275,20 +309,23 @@ commit, all on the extracted core unless the entry says otherwise.
        and four units, current gain 3.2 with sixteen common-gate units,
        trim retuned.
      - Imbalance rows, 30 samples, extracted core.
-     - Met by all 90 runs (extracted): 0.78, 0.54 and 0.83 dB and 7.8, 6.4 and 7.1 degrees at typical, slow and fast.
+     - Met with 30 samples (extracted): 0.41, 0.70 and 0.50 dB and 8.50, 7.00
+       and 7.73 degrees at typical, slow and fast.
    * - V4
      - major
      - 27.8 mS through the switching mixer at slow.
      - Four attempts in design notes 10.1.
      - Row function at every corner.
-     - Open, listed with its attempts: on the extracted core 24.4, 20.6 and 27.8 mS at typical, slow and fast (design notes 12.5).
+     - Fixed with the TIA baseband (section 7, W1): rows function_typical and
+       function met.
    * - V5
      - major
      - Wake-up at slow took 1180 ns from a vb_n overshoot.
      - The vb_n replica's cascode gate moved to the cascode line, which settles
        with the reference; vb_cg driven by four units.
      - Row wake at every corner and at the crossings.
-     - Fixed: 370, 670 and 260 ns at typical, slow and fast on the extracted core, 540 ns at most at the crossings.
+     - Fixed: 480, 775 and 375 ns at typical, slow and fast on the extracted
+       core; the crossings are in doc/crossed_corners.txt.
    * - V6
      - major
      - The level-shift current loop and the common-gate gate drive had no
@@ -298,14 +335,17 @@ commit, all on the extracted core unless the entry says otherwise.
        fall of its phase gives the damping of the dominant pair), and
        pm_deg is the smallest margin of the four loops.
      - Row cmfb_stability.
-     - Fixed: 68.0, 70.4 and 66.2 degrees at typical, slow and fast (amplifier P the least); the level-shift loop 79, 84 and 77 degrees, the gate drive 87 degrees (extracted).
+     - Fixed: row cmfb_stability 68.4, 71.3 and 65.3 degrees at typical, slow
+       and fast (extracted).
    * - V7
      - major
      - S11 kept 1.2 dB on the schematic, and layout and a pad take from it.
      - Input conductance raised to about 20 mS by sixteen common-gate units;
        rfin's wiring kept short in the drawn core.
      - Row s11 on the extracted core.
-     - Fixed: -11.7, -11.9 and -11.3 dB extracted; with 400 fF of pad S11 reads -10.13, -10.07 and -10.08 dB, and with 500 fF it rises above -10 dB (-9.79 and -9.68 dB at typical and slow; pad bench, extracted).
+     - Row s11 met: -11.32, -11.61 and -10.92 dB extracted. The pad tolerance
+       fell from 400 to 300 fF with the noise change (-10.19, -10.25 and
+       -10.04 dB at 300 fF, pad bench).
    * - V8
      - minor
      - The precharge copy loaded vg_cg, and the preset replicas drew 140 uA
@@ -328,13 +368,14 @@ the failing case are the reviewer's, on that first form.
 
 .. list-table::
    :header-rows: 1
-   :widths: 4 8 34 30 24
+   :widths: 4 8 28 26 18 16
 
    * - Id
      - Severity
      - Failing case
      - Action taken
      - Covered by
+     - Status
    * - H1
      - blocker
      - MP_T left saturation at ss, 1.08 V, 105 C with mismatch: 3.8 mV
@@ -347,6 +388,8 @@ the failing case are the reviewer's, on that first form.
        fixed: the extracted core reads -6.0 mV there (design notes 12.4),
        listed in signoff/pending.
      - ``make crossed``; row saturation at the locked corners.
+     - Not fixed: MP_T reads -11.4 mV nominal and -92.9 mV worst of 30 samples
+       at ss, 1.08 V, 105 C (signoff/pending, crossed_mp_t_hot).
    * - H2
      - major
      - MP_D had no 3-sigma room at the locked fast corner: 22.2 mV nominal,
@@ -354,12 +397,15 @@ the failing case are the reviewer's, on that first form.
      - Level shift re-centred; MP_D reads 29 mV nominal at fast. The spread
        of ib_ls is unchanged.
      - Row saturation at fast with 30 samples.
+     - Row saturation met at fast with 30 samples; the spread of ib_ls is
+       unchanged.
    * - H3
      - blocker
      - Phase imbalance failed before mismatch at typical and slow (11.4 and
        12.1 degrees), gain imbalance 0.71 dB at typical.
      - Fixed by the changes of design notes 9.
      - Imbalance rows with 30 samples.
+     - Fixed: imbalance rows met with 30 samples.
    * - H4
      - major
      - Gain imbalance followed the supply when hot (1.23 to 0.82 dB from
@@ -369,23 +415,29 @@ the failing case are the reviewer's, on that first form.
        gain imbalance at ff and 105 C reads 0.84 dB at 1.08 V against
        0.62 dB at 1.32 V (``make crossed`` and the ac bench).
      - ``make crossed`` (ac at the hot crossings).
+     - Not fixed; the hot crossings are recorded by make crossed
+       (doc/crossed_corners.txt).
    * - H5
      - major
      - The operating point needed the transient fallback on 9 of 30 samples
        at typical and failed at slow, seed 28.
      - Fixed with V2 (design notes 12.1, 12.2, 12.6).
      - Sign-off run with no fallback note.
+     - Fixed with V2: no operating point needs the transient fallback.
    * - H6
      - minor
      - The MP_T preset replica was not rescaled when MP_T grew.
      - The replicas were rescaled to MP_T's and MP1's present finger currents.
      - Row wake.
+     - Fixed: row wake met. The preset replicas were not rescaled after the
+       noise change of design notes 16.
    * - H7
      - minor
      - x's route to lnta_cmfb had no wire load; 20 fF more on x added 1.3
        degrees of phase imbalance.
      - x's route between the blocks carries an estimated 20 fF in the top level.
      - Imbalance rows.
+     - Fixed: x's route carries 20 fF in the top level.
    * - H8
      - minor
      - MN1 and XMN_LSM had no 3-sigma room at slow (29 and 38 mV, sigma 10
@@ -393,6 +445,7 @@ the failing case are the reviewer's, on that first form.
      - MN1C as wide as MN1 lifts n1d, and MN1 reads 60 mV at slow. XMN_LSM
        reads 26 mV.
      - Row saturation at slow with 30 samples.
+     - Row saturation met at slow with 30 samples (3.6 mV, XMN_LSM).
 
 The reading found the common-gate device's margin sound at ff, 1.08 V,
 105 C (18 mV left at 3 sigma), amplifier P stable (68 to 77 degrees at the
@@ -414,13 +467,14 @@ done about each are listed below.
 
 .. list-table::
    :header-rows: 1
-   :widths: 4 8 34 30 24
+   :widths: 4 8 28 26 18 16
 
    * - Id
      - Severity
      - Failing case
      - Fix
      - Covered by
+     - Status
    * - M1
      - major
      - A negative output delay stopped the bench. At typical delay_n was
@@ -430,6 +484,7 @@ done about each are listed below.
        typical). Were either delay negative, both move later by the same
        amount, which keeps the magnitudes and the imbalance.
      - Row model; model_fit.test (delays-causal, transfer-antiphase).
+     - Fixed: row model met at every corner (0.033, 0.008 and 0.026 dB).
    * - M2
      - major
      - The noise fit stopped the bench when the noise did not rise over the
@@ -437,6 +492,7 @@ done about each are listed below.
      - The rising part is now noise_rise, zero where the noise does not
        rise, with the white part refitted alone.
      - model_fit.test (noise-falling).
+     - Fixed: test noise-falling passes.
    * - M3
      - major
      - No planted fault was shown to move a model figure, and the plan asked
@@ -448,6 +504,8 @@ done about each are listed below.
        names row s11, which it fails; the model's figures with and without
        it are recorded in design note 13.4.
      - Fault long_cs_device (row s11).
+     - Open: no planted fault fails a row on the model's own Gm (design notes
+       13.4).
    * - M4
      - minor
      - The testbench could not catch an error in the rising noise: a
@@ -455,32 +513,162 @@ done about each are listed below.
      - A rising-noise case measures the density near 0.9 GHz over 100
        segments.
      - model.test (noise-rising).
+     - Fixed: test noise-rising passes.
    * - M5
      - minor
      - An unknown en left iin at zero.
      - iin is NaN too, and the testbench drives en to x.
      - model.test (tone).
+     - Fixed: test tone passes.
    * - M6
      - minor
      - One NaN sample on rfin held the outputs at NaN until en fell.
      - An unknown input gives NaN outputs for that sample alone and leaves
        the filter states.
      - model.test (tone).
+     - Fixed: test tone passes.
    * - M7
      - minor
      - The datasheet gave 100 mV per tone for the cubic fit; the rig uses
        50 mV.
      - Corrected.
      - Datasheet section 8.3.
+     - Superseded by the settled fit of section 7, W5 (datasheet section 8.3).
    * - M8
      - minor
      - Read as the pin's absolute voltage (0.38 V of bias), rfin would
        scale the gain through the cubic.
      - The datasheet defines rfin as the signal about the pin's bias.
      - Datasheet section 8.1.
+     - Fixed in the datasheet, section 8.1.
 
 The reading found the 500 MHz points kept out of the fit, the high-pass
 corner and the cubic's sign sound at both corners read, the model's
 transconductance within 0.02 dB of the transistors', the intercept referred
 correctly to available source power, and the Icarus runs long enough for
 the wake-up at slow.
+
+7. Review of the drawn core and the model
+=========================================
+
+The drawn core, the model and the datasheet were read at their netlists,
+scripts and documents, the whole CI ran once in a fresh clone, and a few
+benches were run again at crossings and with a changed baseband. The table
+gives each case, what was done and the test or run that covers it. The
+status column gives the figures of the sign-off run named in the README's
+results, with the core extracted, unless it names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 26 26 18 18
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - Status
+   * - W1
+     - blocker
+     - The function rows failed at every corner, because the bench's
+       baseband (50 pF with a 1 kohm return) presented about 300 ohm at the
+       beat, where the receiver's TIA presents a few ohms.
+     - The baseband fixture is the TIA input of the plan (design notes
+       14.1). The old fixture stays as the datasheet's application curve of
+       Gm against the baseband's impedance.
+     - Rows function_typical and function; ``make crossed``; the
+       application curve (``make rbb-curve``).
+     - Done: rows function_typical and function met at every corner (46.1 mS
+       at slow, the least). Gm stays within 1 dB of its static value below
+       34.5 ohm at the beat (commit 8ce0917, datasheet section 7).
+   * - W2
+     - blocker
+     - function_typical, once met, had been moved into signoff/pending.
+     - Both function rows left signoff/pending.
+     - Row function_typical.
+     - Done: function_typical met and no longer in signoff/pending.
+   * - W3
+     - major
+     - The noise figure failed at ss, 1.08 V, 105 C (4.75 dB) and at ff,
+       1.08 V, 105 C (4.52 dB), and the crossings ran no noise bench.
+     - Noise split bench; MN1 at 10 I_ref, mirror units 28.8 um, MP_T 1320 um,
+       XC_TRIM 40 um (design notes 16).
+     - Row nf; bench noise_split; ``make crossed`` with the noise,
+       function and leak benches.
+     - Partly: ff, 1.08 V, 105 C 4.44 dB and fast 4.31 dB meet the row; ss,
+       1.08 V, 105 C reads 4.68 dB and is listed in signoff/pending after five
+       attempts. Crossings in doc/crossed_corners.txt.
+   * - W4
+     - major
+     - The datasheet gave no output impedance, pin capacitances, rfin DC
+       level, compression point, reverse isolation or supply rejection.
+     - Benches ports, psrr and p1db and the datasheet's characteristics
+       section (``make characteristics``).
+     - The characteristics run named in the datasheet.
+     - Done at the three corners except compression, which ran at none on the
+       extracted core (datasheet section 4.1 says why).
+   * - W5
+     - major
+     - The model's cubic was fitted inside the bias networks' settling,
+       and a settled two-tone run on transistors gave an IIP3 more than
+       3 dB below the model's.
+     - The cubic is fitted over one settled beat period at 10 MHz spacing, two
+       levels with a growth check, the larger product (design notes 13.7). IM3
+       is worst below 10 MHz, and the datasheet states the range.
+     - Row iip3_agree (model bench).
+     - Open: row iip3_agree reads 1.32 dB at typical after the noise change
+       (0.46 dB before), listed in signoff/pending (design notes 16.5).
+   * - W6
+     - major
+     - The saturation row's probes ran without mismatch, and no row covered
+       the bias devices; XMC1 read -63 mV at fast.
+     - The row's description says what it covers (nominal probes at the
+       node voltages of each sample). The op bench reads the bias block's
+       and the amplifiers' current-setting devices by name, with mismatch,
+       in row bias_saturation. The amplifiers' output mirrors were
+       resized (design notes 15.1); XMC1 and XMCSC1 are not fixed (design
+       notes 15.2).
+     - Rows saturation and bias_saturation; ``make op``.
+     - Partly: row saturation met; row bias_saturation misses at slow (XMBD,
+       -35 mV worst of 30) and fast (XMC1, XMCSC1, -118 mV worst of 30) and is
+       listed. MP_T at ss, 1.08 V, 105 C: -92.9 mV worst of 30 samples.
+   * - W7
+     - minor
+     - Expect-error cases passed on any ngspice failure, and a known miss
+       could be listed without a reason.
+     - Each expect-error case names the message it expects, and the case
+       runner stops on a known miss without a reason.
+     - tests/run_cases.tcl
+     - Done: the three cases match "singular matrix: check node
+       xdut.xcore.mbg", "unknown subckt: xdut" and "cmfb:
+       xbias.shift_top is not a circuit node".
+   * - W8
+     - minor
+     - Documents disagreed with each other and with the code, and the
+       README's figures named a run eight commits old.
+     - The README's and datasheet's tables, the model parameters and
+       doc/crossed_corners.txt come from runs that name their commit; each
+       review table has a status.
+     - README and datasheet tables.
+     - Done: the README's and datasheet's tables name the CI run behind them,
+       doc/crossed_corners.txt and doc/op_margins.txt their commit; every
+       review table carries a status.
+   * - W9
+     - minor
+     - The wake bench took the final amplitude from the last ten periods
+       without checking that they had settled.
+     - The wake measurement fails when the last ten periods spread by more
+       than 0.1 dB (test wake-not-settled).
+     - Row wake.
+     - Done: row wake met at every corner (480, 775 and 375 ns) with the check
+       in place.
+   * - W10
+     - major
+     - ``make`` stopped at the first missed row after 23 minutes and
+       printed no table, and the benches ran one after another.
+     - ``make`` runs every bench at typical in one ``signoff sim`` call,
+       prints the whole table with misses marked "(miss)", and only then
+       exits non-zero.
+     - ``make`` in a fresh clone.
+     - Built; a make run was not timed to its end here, because it was stopped
+       when the machine was needed for the sign-off run.
