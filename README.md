@@ -70,14 +70,16 @@ schematic, the routes with estimated wire loads. The core's picture, made by
 The table lists every row of the sign-off configuration with its worst figure
 at each locked corner. Every figure comes from one run: the
 `signoff run signoff/jiant.toml` that `.ci/run` made in a fresh clone of
-commit @CI_COMMIT@ (@CI_MINUTES@ minutes on 8 cores; last lines SIGNOFF OPEN
-for jiant, where only the rows listed in `signoff/pending` failed, and
-SIGNOFF PASS for jiant_core). The Netlist column says what was simulated:
+commit 92c1720, on the circuit before the changes of design notes 14 to 16
+(a run of the present circuit did not finish before this record was
+written; its figures are in the status columns of doc/design_review.rst,
+and the rows bias_saturation and iip3_agree, added since, are not in the
+table). The Netlist column says what was simulated:
 the core extracted from its layout (capacitance only), and the error
 amplifiers, the bias block and the routes between blocks as schematic. The
 rows of bench model judge the real-number model, fitted in the same run to
-that netlist. Rows with mismatch hold the worst of 30 samples, and "(miss)"
-marks a figure that misses its limit. Nothing is signed off until the last
+that netlist. Rows with mismatch hold the worst of 30 samples; `make
+results` marks a missed figure "(miss)" when it rewrites the table. Nothing is signed off until the last
 line of a run reads SIGNOFF PASS, and every row that is not met is listed in
 `signoff/pending`. The rows saturation, bias_saturation and iip3_agree are
 the project's own. The datasheet, `doc/datasheet.rst`, carries the same
@@ -127,8 +129,10 @@ core_gm; the core's area is 302 956 um^2.
 in one `signoff sim` call on 8 cores (`JOBS=N` for another count), with 30
 mismatch samples where a row has them, then prints the whole results table
 for that corner with every missed row marked "(miss)" (the other corners
-read "not run"). It exits non-zero after the table if any row missed. On
-this machine it took @MAKE_TIME@. `make layout` draws the core into
+read "not run"). It exits non-zero after the table if any row missed. A
+run was not timed to its end here. It lasts at least as long as the
+function bench at typical, whose transient ran for more than 40 minutes
+of one core in a CI run of the present circuit, and the model bench at typical runs beside it. `make layout` draws the core into
 build/layout/ from its script, and `make picture` redraws
 doc/lnta_core_layout.png.
 
