@@ -232,8 +232,7 @@ gives where each stands.
        Gm through it is 25.1 mS at slow and 30.1 mS at typical.
      - Raise the slow-corner Gm or cut the mixer loss.
      - Rows function and function_typical.
-     - Fixed with the TIA baseband (section 7, W1): rows function_typical and
-       function met.
+     - Fixed with the TIA baseband (section 7, W1).
    * - C5
      - major
      - rfin carries 1.48 to 1.75 pF against the plan's 1.35 pF, leaving 210
@@ -316,8 +315,7 @@ commit, all on the extracted core unless the entry says otherwise.
      - 27.8 mS through the switching mixer at slow.
      - Four attempts in design notes 10.1.
      - Row function at every corner.
-     - Fixed with the TIA baseband (section 7, W1): rows function_typical and
-       function met.
+     - Fixed with the TIA baseband (section 7, W1).
    * - V5
      - major
      - Wake-up at slow took 1180 ns from a vb_n overshoot.
@@ -577,16 +575,20 @@ results, with the core extracted, unless it names another run.
        14.1). The old fixture stays as the datasheet's application curve of
        Gm against the baseband's impedance.
      - Rows function_typical and function; ``make crossed``; the
-       application curve (``make rbb-curve``).
-     - Done: rows function_typical and function met at every corner (46.1 mS
-       at slow, the least). Gm stays within 1 dB of its static value below
-       34.5 ohm at the beat (commit 8ce0917, datasheet section 7).
+       application curve (``make baseband-curve``).
+     - The function bench reads 46.1 mS at slow on the present circuit (CI
+       run of eaf0457) and 58.0 mS at typical on commit 480e99c, whose core
+       differs only in XR_LS; the runs at typical and fast on the present
+       circuit had not finished when this record was written. Gm stays
+       within 1 dB of its static value below 34.5 ohm at the beat (commit
+       8ce0917, datasheet section 7).
    * - W2
      - blocker
      - function_typical, once met, had been moved into signoff/pending.
      - Both function rows left signoff/pending.
      - Row function_typical.
-     - Done: function_typical met and no longer in signoff/pending.
+     - function_typical is no longer in signoff/pending; 58.0 mS at
+       typical on commit 480e99c.
    * - W3
      - major
      - The noise figure failed at ss, 1.08 V, 105 C (4.75 dB) and at ff,
@@ -650,9 +652,11 @@ results, with the core extracted, unless it names another run.
        doc/crossed_corners.txt come from runs that name their commit; each
        review table has a status.
      - README and datasheet tables.
-     - Done: the README's and datasheet's tables name the CI run behind them,
-       doc/crossed_corners.txt and doc/op_margins.txt their commit; every
-       review table carries a status.
+     - Partly: the README's and datasheet's results tables are still those
+       of the run of 92c1720, because the run of the present circuit did not
+       finish before this record; doc/crossed_corners.txt and
+       doc/op_margins.txt name their commit, and every review table carries
+       a status.
    * - W9
      - minor
      - The wake bench took the final amplitude from the last ten periods
