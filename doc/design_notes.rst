@@ -973,7 +973,8 @@ row. Row bias_saturation reports these devices at every corner with
 mismatch and is listed in signoff/pending. With mismatch XMCSC1 reaches
 -118 mV at fast, and at slow the amplifiers' bias diode XMBD, which runs
 at about 0.19 V of drain voltage by design (note 2.7) and keeps 2.2 mV
-nominal, reaches -35 mV (sign-off run of 0b0f98e, 30 samples).
+nominal, reaches -35 mV (op bench of the sign-off run of 0b0f98e, 30
+samples).
 
 15.3 Amplifier N's output cascode at ss, 1.08 V, 105 C
 -------------------------------------------------------
@@ -1155,7 +1156,7 @@ the draws like this again.
 
 The model bench's agreement row read 0.46 dB at typical on the circuit
 before the change and 1.32 dB after it (model 1.42 dBm, transistors
-0.11 dBm; sign-off run of 0b0f98e). The transistors' third-order products
+0.11 dBm; model bench of the sign-off run of 0b0f98e). The transistors' third-order products
 now grow by 32.5 dB per 10 dB between 15.8 and 50 mV per tone, against 29.0
 dB before, so a term above the third order shows at 50 mV. The model's
 cubic comes from the 15.8 mV run and the comparison from the 50 mV run, so

@@ -553,8 +553,11 @@ The drawn core, the model and the datasheet were read at their netlists,
 scripts and documents, the whole CI ran once in a fresh clone, and a few
 benches were run again at crossings and with a changed baseband. The table
 gives each case, what was done and the test or run that covers it. The
-status column gives the figures of the sign-off run named in the README's
-results, with the core extracted, unless it names another run.
+status columns of every table give, unless they name another run, the
+figures of ``signoff run signoff/jiant.toml`` at commit 0b0f98e with the
+core extracted. That run was stopped before its function benches at
+typical and fast and its planted faults had finished; every other bench of
+it completed.
 
 .. list-table::
    :header-rows: 1
