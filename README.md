@@ -131,8 +131,9 @@ mismatch samples where a row has them, then prints the whole results table
 for that corner with every missed row marked "(miss)" (the other corners
 read "not run"). It exits non-zero after the table if any row missed. A
 run was not timed to its end here. It lasts at least as long as the
-function bench at typical, whose transient ran for more than 40 minutes
-of one core in a CI run of the present circuit, and the model bench at typical runs beside it. `make layout` draws the core into
+function bench at typical, whose transient ran for more than 50 minutes of
+one core in a CI run of the present circuit on a shared machine, and the
+model bench at typical runs beside it. `make layout` draws the core into
 build/layout/ from its script, and `make picture` redraws
 doc/lnta_core_layout.png.
 
