@@ -1161,3 +1161,19 @@ now grow by 32.5 dB per 10 dB between 15.8 and 50 mV per tone, against 29.0
 dB before, so a term above the third order shows at 50 mV. The model's
 cubic comes from the 15.8 mV run and the comparison from the 50 mV run, so
 the row now measures that growth. It is listed in signoff/pending.
+
+17. Run time
+============
+
+17.1 Function bench at typical past its run limit
+-------------------------------------------------
+
+On the merged circuit of commit 0b0f98e the function bench at typical ran
+past 50 minutes of one core twice without finishing: once in a sign-off
+run that was stopped, and once in ``.ci/run`` in a fresh clone of eaf0457,
+where the bench's 60-minute limit stopped it. The same bench took 36
+minutes under a similar load on the noise branch at 480e99c, which still
+had the amplifiers' earlier output mirrors (note 15.1), and the slow and
+fast corners of the merged circuit finished in about 40 minutes. The
+cause was not found. The function, wake and model benches now have 120
+minutes.
