@@ -7,13 +7,14 @@ CONFIGS := signoff/jiant.toml signoff/jiant_core.toml
 BENCHES := ac noise wake leak function cmfb startup model
 CORNERS := typical slow fast
 RUN     := build/signoff/jiant
+MERGED  := build/merged/lnta_core.spice
 JOBS    ?= 8
 
 PDK_ROOT   ?= /opt/pdk
 PYTHON_EXE ?= python3
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all typical check test signoff layout picture op crossed lock clean results model-params plots datasheet characteristics baseband-curve
+.PHONY: all typical check test signoff layout merged picture op crossed lock clean results model-params plots datasheet characteristics baseband-curve
 
 all: typical
 
@@ -21,35 +22,44 @@ all: typical
 # cores, then the whole table with misses marked. The exit status of the
 # run is kept until the table has been printed.
 TYPICAL := build/signoff/jiant.typical
-typical: layout
+typical: merged
 	@status=0; \
 	signoff sim $(CONFIG) $(BENCHES) op --corner typical -j $(JOBS) --out $(TYPICAL) || status=$$?; \
 	echo; tclsh tools/results_table.tcl $(TYPICAL)/spec/values.csv signoff/jiant.limits.toml signoff/jiant.toml || exit 1; \
 	exit $$status
 
 # What CI runs
-check: test layout signoff
+check: test signoff
 
 test:
 	tclsh tests/run_cases.tcl
 
 # Every configuration runs, and the target fails if any of them failed
-signoff: layout
+signoff: merged
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 # The drawn core, from its script. Magic exits cleanly even when the script
-# stops on an error, so the GDS is removed first and must come back.
+# stops on an error, so the GDS is removed first and must come back. The
+# merged netlist of an older layout goes with it.
 layout:
 	@mkdir -p build/layout
-	@rm -f build/layout/lnta_core.gds
+	@rm -f build/layout/lnta_core.gds build/extracted/lnta_core.spice $(MERGED)
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/lnta_core.tcl \
 		< /dev/null > build/layout/lnta_core.log 2>&1
 	@test -s build/layout/lnta_core.gds || { tail -20 build/layout/lnta_core.log; exit 1; }
 
+# The netlist that sign-off simulates: signoff's extraction of the drawn
+# core, matched to the schematic, with each device's gate fingers merged
+# per schematic instance
+merged: layout
+	@mkdir -p build/merged
+	signoff extract layout/extract.toml lnta_core
+	tclsh tools/merge_fingers.tcl build/extracted/lnta_core.spice cells/lnta_core.sp $(MERGED)
+
 # Saturation margin of every core device, and of the bias and amplifier
 # devices that set currents, at each corner. A missed row does not stop the
 # record; a run that printed no margins does.
-op: layout
+op: merged
 	@mkdir -p build
 	@{ echo "# make op on commit $$(git rev-parse --short HEAD): signoff sim $(CONFIG) op, no mismatch, core extracted, other blocks schematic, Vds - Vdsat in mV"; \
 	for corner in $(CORNERS); do \
@@ -79,7 +89,7 @@ results:
 
 # Every binding row's bench once at the crossings of the specification's
 # ranges that no locked corner covers; the figures go to doc/crossed_corners.txt
-crossed: layout
+crossed: merged
 	tools/crossed.sh doc/crossed_corners.txt
 
 # Model parameters of each corner from the last sign-off run
@@ -109,7 +119,7 @@ COMPRESSION      := build/signoff/jiant.compression
 P1DB_AMPLITUDES  ?= 0.02,0.18,0.25,0.35,0.5
 P1DB_CORNERS     ?= typical,slow,fast
 CHARACTERISTICS_JOBS ?= 8
-characteristics: layout
+characteristics: merged
 	signoff sim $(CONFIG) ports psrr --corner typical,slow,fast --samples 0 \
 		-j $(CHARACTERISTICS_JOBS) --out $(CHARACTERISTICS)
 	signoff sim $(CONFIG) p1db --corner $(P1DB_CORNERS) --samples 0 --at amp=$(P1DB_AMPLITUDES) \
@@ -123,7 +133,7 @@ characteristics: layout
 BASEBAND      := build/signoff/jiant.baseband
 RBB_VALUES    := 3,10,30,100,300,1000
 BASEBAND_JOBS ?= 2
-baseband-curve: layout
+baseband-curve: merged
 	signoff sim $(CONFIG) rbb --corner typical --samples 0 --at rbb=$(RBB_VALUES) \
 		-j $(BASEBAND_JOBS) --out $(BASEBAND)
 	signoff sim $(CONFIG) psrr --corner typical --samples 0 --out $(BASEBAND).reference
