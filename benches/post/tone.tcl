@@ -122,8 +122,10 @@ proc tone::mean {times values start stop} {
 # the mean of the last ten periods, which must lie within final_spread_db of
 # each other, or the run was too short to give a final value. Returns the time
 # from the edge to the end of the last period whose amplitude lies outside the
-# band of +/- band_db.
-proc tone::settle_time {times values frequency edge band_db {final_spread_db 0.1}} {
+# band of +/- band_db. Ten periods ending lag_s before the end must also lie
+# within final_spread_db of the final, because a slow tail can keep the last
+# ten periods close together and still leave the gain short of its final.
+proc tone::settle_time {times values frequency edge band_db {final_spread_db 0.1} {lag_s 1e-6}} {
     set period [expr {1.0 / $frequency}]
     set end [lindex $times end]
     set count [expr {int(floor(($end - $edge) / $period))}]
@@ -141,6 +143,19 @@ proc tone::settle_time {times values frequency edge band_db {final_spread_db 0.1
     set spread [expr {$least > 0 ? 20 * log10([tcl::mathfunc::max {*}$last_ten] / $least) : Inf}]
     if {$spread > $final_spread_db} {
         error [format "the last ten periods spread by %.3g dB, more than %g dB: not settled" $spread $final_spread_db]
+    }
+
+    # Drift over the last lag_s
+    set lag_end [expr {int(floor(($end - $lag_s - $edge) / $period))}]
+    if {$lag_end < 10} {error "the run ends too soon after the edge to check the drift"}
+    set earlier 0.0
+    foreach a [lrange $amplitudes [expr {$lag_end - 10}] [expr {$lag_end - 1}]] {
+        set earlier [expr {$earlier + $a / 10.0}]
+    }
+    set drift [expr {$earlier > 0 ? abs(20 * log10($final / $earlier)) : Inf}]
+    if {$drift > $final_spread_db} {
+        error [format "the gain moves by %.3g dB over the last %g us, more than %g dB: not settled" \
+            $drift [expr {$lag_s * 1e6}] $final_spread_db]
     }
     set low  [expr {$final * pow(10, -$band_db / 20.0)}]
     set high [expr {$final * pow(10,  $band_db / 20.0)}]

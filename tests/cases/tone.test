@@ -89,6 +89,17 @@ test settle-band {a step that stays within the band is settled} -body {
     format %.0f [expr {[tone::settle_time $times $values 200e6 0 1.0] * 1e9}]
 } -result 500
 
+proc slow_tail {t} {
+    # rises as 1 - 0.32 exp(-t / 1 us); 1.09 dB below final at 1 us
+    return [expr {1.0 - 0.32 * exp(-$t / 1e-6)}]
+}
+
+test settle-slow-tail {a tail still rising by 0.25 dB over the last microsecond is not settled} -body {
+    # The last ten periods of a 3 us run spread by only 0.01 dB
+    lassign [synthetic 200e6 25e-12 3e-6 slow_tail] times values
+    tone::settle_time $times $values 200e6 0 1.0
+} -returnCodes error -match glob -result {the gain moves by 0.2* dB over the last 1 us*}
+
 test settle-short {a run that ends too soon is an error} -body {
     lassign [synthetic 200e6 25e-12 50e-9 flat] times values
     tone::settle_time $times $values 200e6 0 1.0
