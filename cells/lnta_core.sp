@@ -48,7 +48,7 @@ XMP_M5    vss     mbg      outp_i  outp_i  sg13_lv_pmos  w=28.8u l=0.13u ng=8   
 * Amplifier P holds x at vref_x, a little above the CG's saturation edge. The
 * mirror gate sits V_ls below x, so the diode side keeps Vsd = Vsg - V_ls and
 * outp_i follows x up by that amount. MP_T takes what is left of vdd.
-XR_LS     x       mbg      vss     rppd  w=1u   l=78u                           $ 20.1 kohm, V_ls 0.29 V cold to 0.22 V hot
+XR_LS     x       mbg      vss     rppd  w=1u   l=75u                           $ 19.3 kohm, V_ls 0.28 V cold to 0.21 V hot
 XC_LS     x       mbg      cap_cmim  w=63u l=63u                                $ 6 pF, gate follows x within 2 %
 XMN_LSD   ib_ls   ib_ls    vss     vss     sg13_lv_nmos  w=40u  l=3u    ng=4    $ level-shift current diode, long against DIBL
 XMN_LSM   mbg     ib_ls    vss     vss     sg13_lv_nmos  w=40u  l=3u    ng=4    $ 1:1, weak inversion for 0.15 V at slow

@@ -864,7 +864,7 @@ row {
     cap XC_GCG    vg_cg    n1d      58  58
     cap XC_DLY    dly      vss      57  56  2
     cap_at [expr {[left_of XMN_LS] - 10.0}]
-    riser XR_LS   mbg      x        1   78
+    riser XR_LS   mbg      x        1   75
     cap XC_LS     x        mbg      63  63
     cap_at [expr {[left_of XMP_DUMMY1] - 4.0}]
     cap XC_OP     outp_i   outp     75  75  8  4

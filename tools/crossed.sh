@@ -9,8 +9,10 @@
 # corner covers: four supply and temperature crossings of the locked
 # process corners, and the passives crossed against the transistors
 # (crossed/jiant_passives.toml). Every bench that a binding row of the
-# specification uses runs once per crossing with no mismatch, in its own
-# folder, at most eight at a time, one ngspice thread each. The model bench
+# specification uses runs once per crossing, in its own folder, at most
+# eight at a time, one ngspice thread each. The ac bench also runs the 30
+# mismatch samples of the imbalance rows; the others run without mismatch.
+# Each row that a run judges is recorded with its verdict. The model bench
 # is left out, because its row judges the fit against the same netlist
 # rather than the circuit. The record names the commit it ran on, lists
 # every pair in a fixed order, and says why a pair gave no figure; the
@@ -47,10 +49,12 @@ done
 
 run_one() {
     IFS='|' read -r index config bench corner <<< "$1"
+    samples=0
+    [ "$bench" = ac ] && samples=30
     # The record below reads each run's figures from its log, and a run that
     # printed none is reported there, so the exit code is not kept
     # shellcheck disable=SC2086
-    signoff sim "$config" "$bench" --corner $corner --samples 0 \
+    signoff sim "$config" "$bench" --corner $corner --samples $samples -j 1 \
         --out "build/crossed/$index" > "build/crossed/$index.log" 2>&1
 }
 export -f run_one
@@ -61,13 +65,14 @@ status=0
 {
     commit=$(git rev-parse --short HEAD 2>/dev/null || echo "no commit")
     [ -n "$(git status --porcelain -- cells layout benches 2>/dev/null)" ] && commit="$commit with uncommitted changes to cells, layout or benches"
-    echo "# tools/crossed.sh (make crossed) on commit $commit: signoff sim, one run a bench and crossing, no mismatch"
-    echo "# core extracted from its layout, other blocks schematic"
+    echo "# tools/crossed.sh (make crossed) on commit $commit: signoff sim, one run a bench and crossing,"
+    echo "# the ac bench with 30 mismatch samples, the others without mismatch"
+    echo "# core from its layout (merged netlist of make merged), other blocks schematic"
     for job in "${jobs[@]}"; do
         IFS='|' read -r index config bench corner <<< "$job"
         log=$work/$index.log
-        if grep -E "^$bench [a-z_]+[ :]" "$log" | grep -v mismatch; then
-            :
+        if grep -E "^$bench [a-z_]+[ :]" "$log"; then
+            grep -E "^row " "$log" | sed "s/^/  $bench ${corner}: /"
         else
             status=1
             reason=$(grep -m1 -E 'rror|failed|exit code' "$log" || echo "no output")
