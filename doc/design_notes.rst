@@ -1177,3 +1177,90 @@ had the amplifiers' earlier output mirrors (note 15.1), and the slow and
 fast corners of the merged circuit finished in about 40 minutes. The
 cause was not found. The function, wake and model benches now have 120
 minutes.
+
+18. Sign-off on the merged netlist
+==================================
+
+18.1 Run time set by the finger count
+-------------------------------------
+
+Magic writes every gate finger of the drawn core as a device of its own,
+609 MOS devices in 35 groups that share nets and length, and the matrix
+factor set the run time of every transient. ``make merged`` now takes
+signoff's extraction of the drawn core, whose nets carry the schematic's
+names, and ``tools/merge_fingers.tcl`` writes each group as one device per
+schematic instance on the same nets, with its share of the fingers as m
+copies of one finger and the junction areas summed finger by finger. The
+core then has 73 MOS devices (16 of them the shorted dummies of the
+mirror, which have no schematic instance and stay as drawn), and every
+resistor and capacitor, wiring capacitance included, is copied unchanged.
+Both configurations point the core's ``extracted`` key at that netlist, so
+signoff matches it against the schematic and Magic's own capacitance on
+every run. On the core ac bench the merged netlist gives the same figures
+as the per-finger one to five digits at every corner (35.433 mS at slow).
+
+The times below are those of one nominal run of each bench, from the start
+of its deck to its last output, in the sign-off runs named in the table.
+RUNTIME_TABLE
+
+18.2 Fingers written with ng lost a third of their gate capacitance
+-------------------------------------------------------------------
+
+The first merged netlist wrote each unit as in the schematic (w=96u ng=16
+for a 16-finger MN1 unit) with the summed junction areas. The core ac bench
+then read 38.9 mS at slow and -13.1 dB of S11 at typical, against 35.4 mS
+and -11.3 dB for the per-finger netlist. The kit passes ng to PSP as its
+finger count, and one 16-finger device so written carries 0.50 mA of gate
+current at 1 GHz against 0.72 mA for 16 separate fingers, about a third
+less gate capacitance, with equal drain current. Each unit is now written
+as m copies of one finger, which equals the separate fingers to five
+digits. The kit draws dl once per instance and scales the threshold and
+mobility draws with m w l, as for the schematic's instances. Only the dw
+draw differs, applying to a 6 um finger instead of a 96 um unit, which is
+under 0.07 percent of the current at one sigma.
+
+The schematic writes its units with ng as well, so its own benches carry
+about a third less gate fringe capacitance per unit than the drawn core.
+The sign-off simulates the drawn core.
+
+18.3 Mismatch at the schematic's statistics
+-------------------------------------------
+
+IMBALANCE_TEXT
+
+18.4 Level-shift sink out of saturation at slow
+-----------------------------------------------
+
+With one device per schematic instance, the mismatch draws fall on other
+devices, and row saturation read -0.99 mV at slow (sample 26): the
+level-shift sink XMN_LSM, whose nominal margin is 28.7 mV there. Its drain
+mbg sits V_ls below node x, and both x (through vref_x) and V_ls follow the
+rfin replica's level in the bias block, which moves with the reference
+current and the replica resistors. Over 30 samples at slow x ranged from
+0.387 to 0.474 V and mbg from 0.112 to 0.165 V, a sigma of 12.8 mV on the
+margin. Two fixes were tried with the op bench and 30 samples at the three
+corners.
+
+1. XMN_LSD and XMN_LSM at 1.5 um instead of 3 um, for about 9 mV less
+   Vdsat: the sink's worst margin at slow rose to 18.5 mV, but the mirror
+   diode side fell to 4.9 mV worst at fast (from 16.3 mV), because the
+   shorter sink copies more current at the high mbg of fast and V_ls
+   grows there.
+2. XR_LS at 75 um instead of 78 um: the sink's worst margin at slow is
+   8.1 mV and the diode side's at fast 24.9 mV, because both gain from a
+   smaller V_ls. MP_T at ss, 1.08 V, 105 C pays for it, -18.8 mV nominal
+   against -11.4 mV, a crossing already listed in signoff/pending.
+
+The second is kept and drawn. The noise figure, S11 and both imbalances
+moved by less than 0.01 dB and 0.1 degree at the three corners, and the
+noise figure at ss, 1.08 V, 105 C reads 4.681 dB as before.
+
+18.5 The open drain cannot be merged
+------------------------------------
+
+The merge needs signoff's extraction, which names the nets only when the
+layout matches the schematic. With the planted open mirror drain the
+match fails, so the fault's build could not make the netlist, and signoff
+counts a build that fails as no catch. The fault now builds the layout and
+runs ``make merged`` as its command, which must refuse the layout with
+signoff's message that it does not match the schematic.
