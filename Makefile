@@ -112,11 +112,11 @@ datasheet: model-params
 
 # Characteristics for integration at the three corners, written into the
 # datasheet's table. The p1db runs sweep the tone's source amplitude, so they
-# go to a run folder of their own. Each p1db run is about 30000 steps on the
-# extracted core, over an hour when the machine is shared.
+# go to a run folder of their own. Each p1db run is about 30000 steps, 2 to
+# 4 minutes on the merged netlist.
 CHARACTERISTICS  := build/signoff/jiant.characteristics
 COMPRESSION      := build/signoff/jiant.compression
-P1DB_AMPLITUDES  ?= 0.02,0.18,0.25,0.35,0.5
+P1DB_AMPLITUDES  ?= 0.02,0.04,0.063,0.1,0.14,0.18,0.25,0.35,0.5
 P1DB_CORNERS     ?= typical,slow,fast
 CHARACTERISTICS_JOBS ?= 8
 characteristics: merged
@@ -128,11 +128,10 @@ characteristics: merged
 		$(CHARACTERISTICS) $(COMPRESSION)
 
 # Application curve: Gm through the switching mixer against rbb at typical,
-# with the static Gm at 510 MHz from a psrr run beside it. Each rbb run is
-# about 20 minutes alone on one core.
+# with the static Gm at 510 MHz from a psrr run beside it.
 BASEBAND      := build/signoff/jiant.baseband
 RBB_VALUES    := 3,10,30,100,300,1000
-BASEBAND_JOBS ?= 2
+BASEBAND_JOBS ?= 6
 baseband-curve: merged
 	signoff sim $(CONFIG) rbb --corner typical --samples 0 --at rbb=$(RBB_VALUES) \
 		-j $(BASEBAND_JOBS) --out $(BASEBAND)

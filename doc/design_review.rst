@@ -679,3 +679,119 @@ it completed.
      - ``make`` in a fresh clone.
      - Built; a make run was not timed to its end here, because it was stopped
        when the machine was needed for the sign-off run.
+
+8. Review of the receiver baseband and the noise change
+=======================================================
+
+The landing of the receiver baseband and the noise change was read at its
+netlists, design notes, pending list and run records. The whole CI ran once
+in a fresh clone, the ac and function benches ran again on a netlist of the
+same drawn core with its parallel fingers merged, and the function, wake,
+noise and ac benches ran at the six crossings, the ac bench with 30
+samples. The table gives each case, its fix and the run that covers it.
+The status column gives, unless it names another run, the figures of
+``signoff run signoff/jiant.toml`` at commit ff0de18 with the core
+simulated from its merged netlist, and of ``make crossed``
+(doc/crossed_corners.txt) on the same circuit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 26 26 18 18
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - Status
+   * - Y1
+     - blocker
+     - The function bench ran 30 to 50 minutes a corner on the extracted
+       core, so CI took more than an hour and no run of the final circuit
+       finished while it was built. Magic writes every gate finger as a
+       device (609 MOS devices in 35 groups).
+     - ``make merged`` writes the core with one device per schematic
+       instance, its fingers as m copies, and both configurations sign off
+       on it through the cell's ``extracted`` key (design notes 18.1 and
+       18.2). The open-drain fault now runs ``make merged`` as its command
+       (design notes 18.5).
+     - Every bench's time before and after (design notes 18.1); ``.ci/run``.
+     - Done: each long transient takes 2 to 5 minutes instead of 8 to 45,
+       and jiant_core ends in SIGNOFF PASS on the merged netlist with both
+       checks of the extraction.
+   * - Y2
+     - major
+     - The extracted core drew dl once per finger, so its imbalance spread
+       was narrower than the schematic's. A netlist with one device per
+       schematic instance read 1.04 dB of gain imbalance at slow.
+     - One device per schematic instance. That 1.04 dB came from devices
+       written with ng, which the kit models with a third less gate
+       capacitance (1.07 dB here with ng, design notes 18.2); written as m
+       copies, the same statistics give 0.76 dB. The level-shift sink then
+       lost saturation at slow in one sample, fixed with XR_LS at 75 um
+       (design notes 18.4).
+     - Rows gain_imbalance and phase_imbalance with 30 samples; row
+       saturation.
+     - Done: gain imbalance 0.61, 0.76 and 0.67 dB, phase imbalance 8.62,
+       7.33 and 7.85 degrees at typical, slow and fast, worst of 30.
+   * - Y3
+     - major
+     - At fast the reference's cascode XMC1 and the vb_n replica's cascode
+       XMCSC1 are in triode, because casref rises with the supply; XMBD at
+       slow and amplifier N's output cascode at ss, 1.08 V, 105 C too.
+     - A low-voltage cascode bias fed from the reference current.
+     - Row bias_saturation; op at ss, 1.08 V, 105 C.
+     - Open, for the balance work that follows: row bias_saturation reads
+       -98.9 mV at fast (XMCSC1) and -46.9 mV at slow (XMBD), worst of 30,
+       and is listed in signoff/pending.
+   * - Y4
+     - minor
+     - Row iip3_agree compares a cubic fitted at 15.8 mV per tone with a
+       50 mV transistor run, where the products grow faster than a cubic.
+     - Compare at a level the fit did not use, inside the range where the
+       products grow by 30 dB per 10 dB.
+     - Row iip3_agree.
+     - Open, for the balance work that follows: 1.08 dB at typical, with
+       the products growing by 32.1 dB per 10 dB; listed.
+   * - Y5
+     - major
+     - ``make crossed`` stopped the function and wake benches unfinished at
+       every crossing, and the compression sweep ran at no corner.
+     - On the merged netlist every bench runs to the end at all six
+       crossings, the ac bench with 30 samples, and the compression sweep at
+       the three corners.
+     - doc/crossed_corners.txt; the characteristics table of the datasheet.
+     - Done: every bench gave its figures at every crossing. The misses
+       are listed in signoff/pending (Y8 and the noise figure at ss, 1.08
+       V, 105 C).
+   * - Y6
+     - minor
+     - The figures of the README, datasheet, characteristics and review
+       statuses named runs of older commits.
+     - One CI run of the final commit behind the results tables, and the
+       records made on the same circuit.
+     - README and datasheet tables.
+     - Done; each table names its run.
+   * - Y7
+     - minor
+     - The wake measurement checked only that the last ten periods spread by
+       less than 0.1 dB, which a tone rising as 1 - 0.32 exp(-t / 1 us)
+       passes at 940 ns.
+     - Ten periods ending 1 us before the end must also lie within 0.1 dB
+       of the final (tone::settle_time).
+     - Row wake; test settle-slow-tail.
+     - Done: the slow tail fails with 0.25 dB, and row wake reads 480, 775
+       and 375 ns with the check in place.
+   * - Y8
+     - blocker
+     - The crossings never ran the imbalance rows with mismatch. With 30
+       samples the phase imbalance misses at both cold, high-supply
+       crossings and the gain imbalance at the hot, low-supply ones.
+     - ``make crossed`` runs the ac bench with 30 samples at every
+       crossing. Centring the phase and the p side's headroom over the
+       whole range follow in the balance work.
+     - ac with 30 samples at every crossing.
+     - Recorded and open: 10.92 and 11.38 degrees at ff and ss, 1.32 V,
+       -40 C, 1.0002 dB at ff, 1.32 V, -40 C and 1.30 dB at ss, 1.08 V,
+       105 C; ff, 1.08 V, 105 C now meets both rows. Listed in
+       signoff/pending.

@@ -58,9 +58,14 @@ loop that will bring logic comes later. So no OpenROAD flow and no Icarus
 reset test of logic are built.
 
 The transconductor core (lnta_core) is drawn by `layout/lnta_core.tcl` from
-the kit's Magic device generators and signed off extracted; the error
-amplifiers, the bias block and the routes between the three blocks are
-schematic, the routes with estimated wire loads. The core's picture, made by
+the kit's Magic device generators and signed off extracted. `make merged`
+takes signoff's extraction of the drawn core and writes each transistor as
+one device per schematic instance, with its gate fingers as m copies and all
+the extracted capacitance, so that transients run about ten times faster and
+mismatch is drawn as for the schematic; signoff matches that netlist against
+the schematic and Magic's capacitance on every run. The error amplifiers,
+the bias block and the routes between the three blocks are schematic, the
+routes with estimated wire loads. The core's picture, made by
 `tools/layout_png.py`, is below.
 
 ![Drawn core](doc/lnta_core_layout.png)
@@ -70,12 +75,9 @@ schematic, the routes with estimated wire loads. The core's picture, made by
 The table lists every row of the sign-off configuration with its worst figure
 at each locked corner. Every figure comes from one run: the
 `signoff run signoff/jiant.toml` that `.ci/run` made in a fresh clone of
-commit 92c1720, on the circuit before the changes of design notes 14 to 16
-(a run of the present circuit did not finish before this record was
-written; its figures are in the status columns of doc/design_review.rst,
-and the rows bias_saturation and iip3_agree, added since, are not in the
-table). The Netlist column says what was simulated:
-the core extracted from its layout (capacitance only), and the error
+commit CICOMMIT. The Netlist column says what was simulated:
+the core extracted from its layout (capacitance only, the merged netlist
+of `make merged`), and the error
 amplifiers, the bias block and the routes between blocks as schematic. The
 rows of bench model judge the real-number model, fitted in the same run to
 that netlist. Rows with mismatch hold the worst of 30 samples; `make
@@ -109,17 +111,24 @@ the model's parameters.
 <!-- results end -->
 
 Figures that the table cannot show are given below, each with its run, on
-the extracted core.
+the extracted core's merged netlist and the circuit of that commit.
 
 | Figure | Typical | Slow | Fast | Run |
 |---|---|---|---|---|
-| pad and routing on rfin with S11 still at -10 dB or below | 300 fF (-10.19 dB) | 300 fF (-10.25 dB) | 300 fF (-10.04 dB) | `signoff sim signoff/jiant.toml pad --corner C --samples 0 --at cpad=200f,300f,400f` at commit 0b0f98e |
-| noise figure at the worst crossing, ss, 1.08 V, 105 C | | 4.68 dB (miss) | | `make crossed` at commit 0b0f98e |
-| MP_T's saturation margin at ss, 1.08 V, 105 C | | -11.4 mV nominal, -92.9 mV worst of 30 | | `signoff sim signoff/jiant.toml op --corner slow --at temp=105 --samples 30` at commit 0b0f98e |
+| pad and routing on rfin with S11 still at -10 dB or below | 300 fF (-10.19 dB) | 300 fF (-10.25 dB) | 300 fF (-10.04 dB) | `signoff sim signoff/jiant.toml pad --corner C --samples 0 --at cpad=200f,300f,400f` at commit ff0de18 |
+| noise figure at the worst crossing, ss, 1.08 V, 105 C | | 4.68 dB (miss) | | `make crossed` at commit CROSSEDCOMMIT |
+| MP_T's saturation margin at ss, 1.08 V, 105 C | | -18.8 mV nominal, -68.1 mV worst of 30 | | `signoff sim signoff/jiant.toml op --corner slow --at temp=105 --samples 30` at commit ff0de18 |
 
-The crossed corners are in `doc/crossed_corners.txt` (`make crossed`,
-extracted core). The noise figure was run at all six crossings and misses the 4.5 dB row only at ss, 1.08 V and 105 C (4.68 dB; 4.44, 3.12, 3.18, 3.37 and 4.27 dB at the others). The ac, op, leak, cmfb and startup benches gave their figures at three crossings; the function and wake benches, and the rest at the other three crossings, were stopped unfinished for machine time and are not recorded. The core's layout passes DRC and LVS, and
-the planted open mirror drain fails LVS, in
+The crossed corners are in `doc/crossed_corners.txt` (`make crossed`). Every
+bench of a binding row ran to its end at all six crossings, the ac bench
+with 30 mismatch samples. The noise figure misses the 4.5 dB row at ss,
+1.08 V and 105 C (4.68 dB), the gain imbalance misses the 1 dB row there
+(1.30 dB, 1 of 30 samples), and at the two cold, high-supply crossings the
+phase imbalance misses the 10 degree row (10.92 and 11.38 degrees) and the
+gain imbalance reaches 1.0002 dB at ff. Each is listed in
+`signoff/pending`. The function row holds at every crossing (43.8 mS at
+the lowest, ss, 1.08 V and 105 C). The core's layout passes DRC and LVS,
+and `make merged` refuses the planted open mirror drain, in
 `signoff run signoff/jiant_core.toml` of the same CI run, which also holds
 core_gm; the core's area is 302 956 um^2.
 
@@ -129,18 +138,18 @@ core_gm; the core's area is 302 956 um^2.
 in one `signoff sim` call on 8 cores (`JOBS=N` for another count), with 30
 mismatch samples where a row has them, then prints the whole results table
 for that corner with every missed row marked "(miss)" (the other corners
-read "not run"). It exits non-zero after the table if any row missed. A
-run was not timed to its end here. It lasts at least as long as the
-function bench at typical, whose transient ran for more than 50 minutes of
-one core in a CI run of the present circuit on a shared machine, and the
-model bench at typical runs beside it. `make layout` draws the core into
-build/layout/ from its script, and `make picture` redraws
+read "not run"). It exits non-zero after the table if any row missed. It
+took MAKETIME on 8 cores with nothing else running. `make layout` draws the
+core into build/layout/ from its script, `make merged` writes its merged
+netlist into build/merged/, and `make picture` redraws
 doc/lnta_core_layout.png.
 
 `make check` is what CI runs: the project's own tests of the bench
 measurements, the model fit, the tables and the model in Icarus
-(`tclsh tests/run_cases.tcl`), the layout, then `signoff run` on
-signoff/jiant.toml and signoff/jiant_core.toml.
+(`tclsh tests/run_cases.tcl`), the layout and its merged netlist, then
+`signoff run` on signoff/jiant.toml and signoff/jiant_core.toml. `.ci/run`,
+which runs it in a fresh clone, took CITIME on 8 cores with nothing else
+running.
 
 The longer records are make targets outside CI, each written with the run
 that made it.
@@ -148,7 +157,7 @@ that made it.
 | Target | Record |
 |---|---|
 | `make op` | every core device's saturation margin, and those of the bias and amplifier devices that set currents, at each corner, in `doc/op_margins.txt` |
-| `make crossed` | every bench of a binding row once at the six crossings of the supply, temperature and passive corners that no locked corner covers, in `doc/crossed_corners.txt` |
+| `make crossed` | every bench of a binding row once at the six crossings of the supply, temperature and passive corners that no locked corner covers, the ac bench with 30 mismatch samples, with each row's verdict, in `doc/crossed_corners.txt` (11 minutes on 8 cores) |
 | `make characteristics` | the datasheet's characteristics for integration (output impedance, pin capacitances, rfin level, compression, isolation, supply rejection) |
 | `make baseband-curve` | the datasheet's curve of Gm through the mixer against the baseband's impedance |
 | `make results`, `make datasheet` | the results tables of this README and of the datasheet from the last sign-off run |
@@ -187,9 +196,9 @@ The project needs the following on the machine.
 | cells/ | one subcircuit a block: lnta (top), lnta_core, lnta_cmfb, lnta_bias |
 | benches/ | one ngspice deck a bench; rigs/ holds each bench's wiring and measurement, fixtures/ the source, mixer and baseband models, post/ the Tcl post-processing |
 | signoff/ | the configuration, the locked limits and the pending list |
-| layout/ | the core's layout script |
+| layout/ | the core's layout script, and the configuration that `make merged` extracts it with |
 | crossed/ | the configuration of the passive crossings, outside CI |
 | model/ | the real-number model (lnta.sv), its fit and command bench, the rigs of its transistor runs, its Icarus tone bench and the fitted parameters of each corner (params/, generated by the model bench, copied by `make model-params`) |
-| tools/ | the results, model and characteristics tables, the datasheet curves, the layout picture and the crossed-corner runner |
+| tools/ | the finger merge, the results, model and characteristics tables, the datasheet curves, the layout picture and the crossed-corner runner |
 | tests/ | known-answer cases for the measurements (cases/) and planted faults (faults/) |
 | doc/ | datasheet with its curves (plots/), design review, design notes, recorded margins and crossed corners, layout picture |
