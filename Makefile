@@ -136,4 +136,4 @@ baseband-curve: merged
 	signoff sim $(CONFIG) rbb --corner typical --samples 0 --at rbb=$(RBB_VALUES) \
 		-j $(BASEBAND_JOBS) --out $(BASEBAND)
 	signoff sim $(CONFIG) psrr --corner typical --samples 0 --out $(BASEBAND).reference
-	tclsh tools/baseband_curve.tcl $(if $(LABEL),--label "$(LABEL)") doc/plots $(BASEBAND) $(BASEBAND).reference
+	tclsh tools/baseband_curve.tcl $(if $(LABEL),--label "$(LABEL)") --datasheet doc/datasheet.rst doc/plots $(BASEBAND) $(BASEBAND).reference

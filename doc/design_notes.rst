@@ -1226,7 +1226,69 @@ The sign-off simulates the drawn core.
 18.3 Mismatch at the schematic's statistics
 -------------------------------------------
 
-IMBALANCE_TEXT
+The imbalance rows with 30 samples, before on the per-finger netlist
+(``signoff run signoff/jiant.toml`` on commit 153e7df) and after on the merged netlist with
+XR_LS at 75 um (sign-off run of ff0de18), are given below as the nominal
+figure, the worst of 30 and the spread of the 30 samples.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 13 13 13 13 13 13
+
+   * - Row
+     - Typical before
+     - Typical after
+     - Slow before
+     - Slow after
+     - Fast before
+     - Fast after
+   * - gain imbalance, nominal (dB)
+     - 0.267
+     - 0.256
+     - 0.474
+     - 0.464
+     - 0.304
+     - 0.310
+   * - gain imbalance, worst of 30 (dB)
+     - 0.413
+     - 0.609
+     - 0.704
+     - 0.763
+     - 0.500
+     - 0.665
+   * - gain imbalance, sigma (dB)
+     - 0.055
+     - 0.108
+     - 0.138
+     - 0.171
+     - 0.078
+     - 0.092
+   * - phase imbalance, nominal (deg)
+     - 7.11
+     - 7.07
+     - 5.06
+     - 5.00
+     - 6.76
+     - 6.74
+   * - phase imbalance, worst of 30 (deg)
+     - 8.50
+     - 8.62
+     - 7.00
+     - 7.33
+     - 7.73
+     - 7.85
+   * - phase imbalance, sigma (deg)
+     - 0.52
+     - 0.68
+     - 0.71
+     - 0.99
+     - 0.36
+     - 0.49
+
+The spread grows by a fifth to a factor of two, since each unit now draws
+one length instead of one per finger, and both rows hold at the three
+corners. Written with ng instead of m copies, the same units read 1.07 dB
+at slow (sample 12), because the nominal circuit is another one (18.2).
 
 18.4 Level-shift sink out of saturation at slow
 -----------------------------------------------
