@@ -1199,9 +1199,226 @@ signoff matches it against the schematic and Magic's own capacitance on
 every run. On the core ac bench the merged netlist gives the same figures
 as the per-finger one to five digits at every corner (35.433 mS at slow).
 
-The times below are those of one nominal run of each bench, from the start
-of its deck to its last output, in the sign-off runs named in the table.
-RUNTIME_TABLE
+The times below are those of each bench's run at each corner, from the
+start of its deck to its last output. Before is ``signoff run
+signoff/jiant.toml --only spec -j 3`` on the per-finger netlist of commit
+153e7df, after is ``signoff run signoff/jiant.toml -j 4`` on the merged
+netlist of commit ff0de18. The two ran at the same time on 8 cores, so
+each saw a loaded machine. The whole run took 4776 s before (rows only)
+and 677 s after (rows and planted faults).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 13 13 13 13 13 13
+
+   * - Bench (s)
+     - Typical before
+     - Typical after
+     - Slow before
+     - Slow after
+     - Fast before
+     - Fast after
+   * - function
+     - 2696
+     - 260
+     - 1014
+     - 237
+     - 1990
+     - 256
+   * - wake
+     - 542
+     - 97
+     - 483
+     - 115
+     - 544
+     - 104
+   * - model (command)
+     - 1006
+     - 270
+     - 976
+     - 282
+     - 1539
+     - 278
+   * - startup
+     - 97
+     - 28
+     - 95
+     - 28
+     - 93
+     - 26
+   * - cmfb
+     - 19
+     - 23
+     - 25
+     - 7
+     - 52
+     - 3
+   * - leak (fast only)
+     - -
+     - -
+     - -
+     - -
+     - 32
+     - 5
+   * - noise
+     - 6
+     - 3
+     - 8
+     - 1
+     - 13
+     - 2
+   * - ac, 31 runs added
+     - 205
+     - 35
+     - 160
+     - 44
+     - 277
+     - 35
+   * - op, 30 runs added
+     - 183
+     - 42
+     - 154
+     - 41
+     - 233
+     - 33
+
+Every row of the same two runs is given below at its worst figure per
+corner (units as in the datasheet's section 4). The rows without mismatch
+agree within 0.1 percent, cmfb_stability at slow within 0.4 percent; the
+model's intercept rows moved by 0.1 to 0.5 dB between the two runs, which
+also differ in XR_LS (18.4), and the mismatch rows moved with the new
+draws (18.3 and 18.4).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 13 13 13 13 13 13
+
+   * - Row (worst)
+     - Typical before
+     - Typical after
+     - Slow before
+     - Slow after
+     - Fast before
+     - Fast after
+   * - gm
+     - 49.85
+     - 49.84
+     - 35.43
+     - 35.42
+     - 59.42
+     - 59.41
+   * - nf
+     - 3.759
+     - 3.757
+     - 3.464
+     - 3.464
+     - 4.312
+     - 4.308
+   * - s11
+     - -11.32
+     - -11.32
+     - -11.61
+     - -11.61
+     - -10.92
+     - -10.92
+   * - gain_imbalance
+     - 0.4134
+     - 0.6092
+     - 0.7039
+     - 0.7627
+     - 0.5001
+     - 0.6653
+   * - phase_imbalance
+     - 8.496
+     - 8.619
+     - 6.998
+     - 7.334
+     - 7.732
+     - 7.854
+   * - wake
+     - 480
+     - 480
+     - 775
+     - 775
+     - 375
+     - 375
+   * - power_down
+     - \-
+     - \-
+     - \-
+     - \-
+     - 4.092
+     - 4.092
+   * - power
+     - 9.095
+     - 9.088
+     - \-
+     - \-
+     - \-
+     - \-
+   * - model
+     - 0.0331
+     - 0.0332
+     - 0.0075
+     - 0.0105
+     - 0.0262
+     - 0.0264
+   * - function_typical
+     - 57.94
+     - 57.91
+     - \-
+     - \-
+     - \-
+     - \-
+   * - function
+     - 57.94
+     - 57.91
+     - 46.09
+     - 46.05
+     - 66.27
+     - 66.25
+   * - cmfb_stability
+     - 68.39
+     - 68.48
+     - 71.34
+     - 71.63
+     - 65.29
+     - 65.3
+   * - startup
+     - 9.835
+     - 9.835
+     - 6.796
+     - 6.796
+     - 13.65
+     - 13.65
+   * - saturation
+     - 52.23
+     - 55.34
+     - 3.639
+     - 8.056
+     - 20.97
+     - 24.85
+   * - bias_saturation
+     - 10.88
+     - 0.1323
+     - -35.23
+     - -46.88
+     - -117.7
+     - -98.88
+   * - iip3_agree
+     - 1.315
+     - 1.079
+     - \-
+     - \-
+     - \-
+     - \-
+   * - iip3_stretch
+     - 1.422
+     - 1.533
+     - -5.557
+     - -5.092
+     - 3.201
+     - 3.382
 
 18.2 Fingers written with ng lost a third of their gate capacitance
 -------------------------------------------------------------------
