@@ -116,7 +116,7 @@ the extracted core's merged netlist and the circuit of that commit.
 | Figure | Typical | Slow | Fast | Run |
 |---|---|---|---|---|
 | pad and routing on rfin with S11 still at -10 dB or below | 300 fF (-10.19 dB) | 300 fF (-10.25 dB) | 300 fF (-10.04 dB) | `signoff sim signoff/jiant.toml pad --corner C --samples 0 --at cpad=200f,300f,400f` at commit ff0de18 |
-| noise figure at the worst crossing, ss, 1.08 V, 105 C | | 4.68 dB (miss) | | `make crossed` at commit CROSSEDCOMMIT |
+| noise figure at the worst crossing, ss, 1.08 V, 105 C | | 4.68 dB (miss) | | `make crossed` at commit ca2caba |
 | MP_T's saturation margin at ss, 1.08 V, 105 C | | -18.8 mV nominal, -68.1 mV worst of 30 | | `signoff sim signoff/jiant.toml op --corner slow --at temp=105 --samples 30` at commit ff0de18 |
 
 The crossed corners are in `doc/crossed_corners.txt` (`make crossed`). Every
