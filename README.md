@@ -139,7 +139,7 @@ in one `signoff sim` call on 8 cores (`JOBS=N` for another count), with 30
 mismatch samples where a row has them, then prints the whole results table
 for that corner with every missed row marked "(miss)" (the other corners
 read "not run"). It exits non-zero after the table if any row missed. It
-took MAKETIME on 8 cores with nothing else running. `make layout` draws the
+took 4 minutes (237 s) on 8 cores with nothing else running. `make layout` draws the
 core into build/layout/ from its script, `make merged` writes its merged
 netlist into build/merged/, and `make picture` redraws
 doc/lnta_core_layout.png.
