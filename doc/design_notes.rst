@@ -1203,7 +1203,7 @@ The times below are those of each bench's run at each corner, from the
 start of its deck to its last output. Before is ``signoff run
 signoff/jiant.toml --only spec -j 3`` on the per-finger netlist of commit
 153e7df, after is ``signoff run signoff/jiant.toml -j 4`` on the merged
-netlist of commit ff0de18. The two ran at the same time on 8 cores, so
+netlist of commit ff0de18. Both shared the 8 cores with other runs, so
 each saw a loaded machine. The whole run took 4776 s before (rows only)
 and 677 s after (rows and planted faults).
 

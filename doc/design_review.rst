@@ -689,10 +689,11 @@ in a fresh clone, the ac and function benches ran again on a netlist of the
 same drawn core with its parallel fingers merged, and the function, wake,
 noise and ac benches ran at the six crossings, the ac bench with 30
 samples. The table gives each case, its fix and the run that covers it.
-The status column gives, unless it names another run, the figures of
-``signoff run signoff/jiant.toml`` at commit ff0de18 with the core
-simulated from its merged netlist, and of ``make crossed``
-(doc/crossed_corners.txt) on the same circuit.
+The status column gives, unless it names another run, the figures of the
+``signoff run signoff/jiant.toml`` that ``.ci/run`` made in a fresh clone of
+commit 0ed376e, with the core simulated from its merged netlist, and of
+``make crossed`` (doc/crossed_corners.txt) and ``make characteristics`` at
+commit ca2caba, whose cells, layout and benches are the same.
 
 .. list-table::
    :header-rows: 1
@@ -761,9 +762,10 @@ simulated from its merged netlist, and of ``make crossed``
        crossings, the ac bench with 30 samples, and the compression sweep at
        the three corners.
      - doc/crossed_corners.txt; the characteristics table of the datasheet.
-     - Done: every bench gave its figures at every crossing. The misses
-       are listed in signoff/pending (Y8 and the noise figure at ss, 1.08
-       V, 105 C).
+     - Done: every bench gave its figures at every crossing, and the
+       misses are listed in signoff/pending (Y8 and the noise figure at ss,
+       1.08 V, 105 C). The compression point reads -9.5, -15.8 and -6.3 dBm
+       at typical, slow and fast, from nine source levels per corner.
    * - Y6
      - minor
      - The figures of the README, datasheet, characteristics and review
@@ -771,7 +773,10 @@ simulated from its merged netlist, and of ``make crossed``
      - One CI run of the final commit behind the results tables, and the
        records made on the same circuit.
      - README and datasheet tables.
-     - Done; each table names its run.
+     - Done: the results tables, the model's parameters and the datasheet's
+       curves come from the ``.ci/run`` of 0ed376e (7 minutes), the crossed
+       corners, margins and characteristics from ca2caba; each names its
+       run.
    * - Y7
      - minor
      - The wake measurement checked only that the last ten periods spread by

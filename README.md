@@ -75,7 +75,7 @@ routes with estimated wire loads. The core's picture, made by
 The table lists every row of the sign-off configuration with its worst figure
 at each locked corner. Every figure comes from one run: the
 `signoff run signoff/jiant.toml` that `.ci/run` made in a fresh clone of
-commit CICOMMIT. The Netlist column says what was simulated:
+commit 0ed376e. The Netlist column says what was simulated:
 the core extracted from its layout (capacitance only, the merged netlist
 of `make merged`), and the error
 amplifiers, the bias block and the routes between blocks as schematic. The
@@ -92,22 +92,24 @@ the model's parameters.
      from the values.csv of the last signoff run; do not edit by hand -->
 | Row | Limit | Unit | Typical | Slow | Fast | Netlist | Bench |
 |---|---|---|---|---|---|---|---|
-| gm | >= 30 | mS | 44.7 | 33.1 | 52.93 | lnta_core extracted, rest schematic | ac |
-| nf | <= 4.5 | dB | 3.838 | 3.508 | 4.389 | lnta_core extracted, rest schematic | noise |
-| s11 | <= -10 | dB | -11.68 | -11.91 | -11.3 | lnta_core extracted, rest schematic | ac |
-| gain_imbalance | <= 1 | dB | 0.7847 | 0.5407 | 0.8323 | lnta_core extracted, rest schematic | ac |
-| phase_imbalance | <= 10 | deg | 7.849 | 6.371 | 7.062 | lnta_core extracted, rest schematic | ac |
-| wake | <= 1000 | ns | 370 | 670 | 260 | lnta_core extracted, rest schematic | wake |
-| power_down | <= 10 | uA | - | - | 3.688 | lnta_core extracted, rest schematic | leak |
-| power | <= 20 | mW | 7.451 | - | - | lnta_core extracted, rest schematic | function |
-| model | <= 0.5 | dB | 0.0112 | 0.0224 | 0.0119 | model, fitted to lnta_core extracted, rest schematic | model |
-| function_typical | >= 30 | mS | 24.39 | - | - | lnta_core extracted, rest schematic | function |
-| function | >= 30 | mS | 24.39 | 20.64 | 27.84 | lnta_core extracted, rest schematic | function |
-| cmfb_stability | >= 45 | deg | 68.02 | 70.42 | 66.23 | lnta_core extracted, rest schematic | cmfb |
+| gm | >= 30 | mS | 49.84 | 35.42 | 59.41 | lnta_core extracted, rest schematic | ac |
+| nf | <= 4.5 | dB | 3.757 | 3.464 | 4.308 | lnta_core extracted, rest schematic | noise |
+| s11 | <= -10 | dB | -11.32 | -11.61 | -10.92 | lnta_core extracted, rest schematic | ac |
+| gain_imbalance | <= 1 | dB | 0.6092 | 0.7627 | 0.6653 | lnta_core extracted, rest schematic | ac |
+| phase_imbalance | <= 10 | deg | 8.619 | 7.334 | 7.854 | lnta_core extracted, rest schematic | ac |
+| wake | <= 1000 | ns | 480 | 775 | 375 | lnta_core extracted, rest schematic | wake |
+| power_down | <= 10 | uA | - | - | 4.092 | lnta_core extracted, rest schematic | leak |
+| power | <= 20 | mW | 9.088 | - | - | lnta_core extracted, rest schematic | function |
+| model | <= 0.5 | dB | 0.0332 | 0.0105 | 0.0264 | model, fitted to lnta_core extracted, rest schematic | model |
+| function_typical | >= 30 | mS | 57.91 | - | - | lnta_core extracted, rest schematic | function |
+| function | >= 30 | mS | 57.91 | 46.05 | 66.25 | lnta_core extracted, rest schematic | function |
+| cmfb_stability | >= 45 | deg | 68.48 | 71.63 | 65.3 | lnta_core extracted, rest schematic | cmfb |
 | startup | >= 5 | uA | 9.835 | 6.796 | 13.65 | lnta_core extracted, rest schematic | startup |
-| nf_stretch (stretch) | <= 3.5 | dB | 3.838 | - | - | lnta_core extracted, rest schematic | noise |
-| iip3_stretch (stretch) | >= -5 | dBm | 7.485 | 1.482 | 6.757 | model, fitted to lnta_core extracted, rest schematic | model |
-| saturation | >= 0 | mV | 46.06 | 1.813 | 14.9 | lnta_core extracted, rest schematic | op |
+| nf_stretch (stretch) | <= 3.5 | dB | 3.757 (miss) | - | - | lnta_core extracted, rest schematic | noise |
+| iip3_stretch (stretch) | >= -5 | dBm | 1.533 | -5.092 (miss) | 3.382 | model, fitted to lnta_core extracted, rest schematic | model |
+| saturation | >= 0 | mV | 55.34 | 8.056 | 24.85 | lnta_core extracted, rest schematic | op |
+| bias_saturation | >= 0 | mV | 0.1323 | -46.88 (miss) | -98.88 (miss) | lnta_core extracted, rest schematic | op |
+| iip3_agree | <= 1 | dB | 1.079 (miss) | - | - | model, fitted to lnta_core extracted, rest schematic | model |
 <!-- results end -->
 
 Figures that the table cannot show are given below, each with its run, on
@@ -148,7 +150,7 @@ doc/lnta_core_layout.png.
 measurements, the model fit, the tables and the model in Icarus
 (`tclsh tests/run_cases.tcl`), the layout and its merged netlist, then
 `signoff run` on signoff/jiant.toml and signoff/jiant_core.toml. `.ci/run`,
-which runs it in a fresh clone, took CITIME on 8 cores with nothing else
+which runs it in a fresh clone, took 7 minutes (407 s) on 8 cores with nothing else
 running.
 
 The longer records are make targets outside CI, each written with the run
