@@ -14,7 +14,8 @@
 # schematic's instances. Junction areas and perimeters are summed finger by finger,
 # swapped where Magic wrote a finger the other way round. A group that has
 # no schematic instances on its nets, or whose total width differs from
-# theirs by more than 1 %, is kept finger by finger and named on stderr.
+# theirs by more than 1 %, or whose instances differ in width, is kept
+# finger by finger and named on stderr.
 # Every line that is not a MOS finger is copied unchanged.
 
 namespace eval merge {
@@ -168,6 +169,16 @@ proc merge::uneven {fingers} {
     return 0
 }
 
+# Schematic instances on the same nets that differ in width, which an even
+# share of the fingers would not reproduce
+proc merge::unequal_instances {instances} {
+    set first [total_width [lrange $instances 0 0]]
+    foreach instance $instances {
+        if {abs([total_width [list $instance]] - $first) > 1e-4 * $first} {return 1}
+    }
+    return 0
+}
+
 proc merge::total_width {devices} {
     set width 0.0
     foreach device $devices {
@@ -218,6 +229,8 @@ proc merge::run {extracted schematic out} {
                 set reason "fewer fingers than schematic instances"
             } elseif {[uneven $group]} {
                 set reason "fingers of unequal width"
+            } elseif {[unequal_instances $instances]} {
+                set reason "schematic instances of unequal width"
             }
         }
         if {$reason ne ""} {

@@ -115,6 +115,15 @@ test unmatched {fingers on nets the schematic lacks are kept finger by finger} -
     list [expr {[device $lines X9] ne ""}] [format %.3g [expr {[param [device $lines X9] w] * 1e6}]]
 } -result {1 2}
 
+test unequal_units {units of unequal width on the same nets are kept finger by finger} -body {
+    set mixed [makeFile [string map {"XMN_B  out  in   vss  vss  sg13_lv_nmos  w=8u  l=0.13u ng=4" \
+        "XMN_B  out  in   vss  vss  sg13_lv_nmos  w=4u  l=0.13u ng=2" \
+        "XMN_A  out  in   vss  vss  sg13_lv_nmos  w=8u  l=0.13u ng=4" \
+        "XMN_A  out  in   vss  vss  sg13_lv_nmos  w=12u  l=0.13u ng=6"} [viewFile schematic.sp]] mixed.sp]
+    set lines [merged_lines $extracted $mixed]
+    list [expr {[device $lines XMN_A] eq ""}] [expr {[device $lines X0] ne ""}] [expr {[device $lines XMN_D] ne ""}]
+} -result {1 1 1}
+
 test missing {a missing extraction fails} -body {
     merge::run [file join [temporaryDirectory] none.spice] $schematic [file join [temporaryDirectory] out.spice]
 } -returnCodes error -match glob -result {cannot read *}
