@@ -61,7 +61,7 @@ The transconductor core (lnta_core) is drawn by `layout/lnta_core.tcl` from
 the kit's Magic device generators and signed off extracted. `make merged`
 takes signoff's extraction of the drawn core and writes each transistor as
 one device per schematic instance, with its gate fingers as m copies and all
-the extracted capacitance, so that transients run about ten times faster and
+the extracted capacitance, so that transients run four to ten times faster and
 mismatch is drawn as for the schematic; signoff matches that netlist against
 the schematic and Magic's capacitance on every run. The error amplifiers,
 the bias block and the routes between the three blocks are schematic, the
@@ -113,7 +113,8 @@ the model's parameters.
 <!-- results end -->
 
 Figures that the table cannot show are given below, each with its run, on
-the extracted core's merged netlist and the circuit of that commit.
+the extracted core's merged netlist. The commits named there have the same
+cells, layout and benches as commit 0ed376e.
 
 | Figure | Typical | Slow | Fast | Run |
 |---|---|---|---|---|
