@@ -111,7 +111,8 @@ proc merge::pm2 {value} {
     return [format %.6gp [expr {$value * 1e12}]]
 }
 
-# Fingers of one group shared out over the schematic's instances in order.
+# Fingers of one group shared out over the schematic's instances in order;
+# merge::uneven has made sure that each is a single finger of one width.
 # Each device takes the schematic instance's name and orientation and is
 # written as one finger with m copies. The kit passes ng to the model as its
 # finger count, which then drops a third of the gate's fringe capacitance
@@ -127,24 +128,20 @@ proc merge::write_group {fingers instances} {
         set share [lrange $fingers $next [expr {$next + $take - 1}]]
         incr next $take
         set drain [dict get $instance drain]
-        set copies 0
+        set copies [llength $share]
         set totals [dict create ad 0.0 as 0.0 pd 0.0 ps 0.0]
         foreach finger $share {
-            set copies [expr {$copies + [dict get $finger m] * [dict get $finger ng]}]
             set flipped [expr {[dict get $finger drain] ne $drain}]
             foreach {key other} {ad as as ad pd ps ps pd} {
                 set from [expr {$flipped ? $other : $key}]
-                dict set totals $key [expr {[dict get $totals $key] \
-                    + [dict get $finger $from] * [dict get $finger m]}]
+                dict set totals $key [expr {[dict get $totals $key] + [dict get $finger $from]}]
             }
         }
-        set copies [expr {int(round($copies))}]
         set reference [lindex $share 0]
         set line [format "%s %s %s %s %s %s" [dict get $instance name] $drain \
             [dict get $instance gate] [dict get $instance source] \
             [dict get $instance bulk] [dict get $instance model]]
-        set finger_width [expr {[dict get $reference w] / [dict get $reference ng]}]
-        append line " w=[um $finger_width] l=[um [dict get $reference l]] m=$copies"
+        append line " w=[um [dict get $reference w]] l=[um [dict get $reference l]] m=$copies"
         foreach key {ad as} {
             append line " $key=[pm2 [expr {[dict get $totals $key] / $copies}]]"
         }
