@@ -15,12 +15,49 @@ XINVN          en_b       en         vss        vss  sg13_lv_nmos  w=0.5u  l=0.1
 * ----------------------------------------------------------------------------
 * The cascodes hold M1 and M2 at about the same Vds (near the rfin level),
 * because DIBL at L = 0.13 um otherwise makes the current follow vdd.
-XMP1           ngate      pgate      vdd        vdd  sg13_lv_pmos  w=36u   l=1u     ng=9   $ 1.25 uA/um, long L for mirror accuracy
-XMC1           ngate      casref     mid1       vss  sg13_lv_nmos  w=12u   l=0.13u  ng=4   $ same unit as M1, source lands near rfin level
-XM1            mid1       ngate      vss        vss  sg13_lv_nmos  w=12u   l=0.13u  ng=4   $ gm device, one MN_CG unit (3 um fingers)
-XMP2           pgate      pgate      vdd        vdd  sg13_lv_pmos  w=36u   l=1u     ng=9   $ matches XMP1
-XMC2           pgate      casref     mid2       vss  sg13_lv_nmos  w=48u   l=0.13u  ng=16  $ 4x XMC1, so Vgs drop tracks M1 to M2
-XM2            mid2       ngate      degen      vss  sg13_lv_nmos  w=48u   l=0.13u  ng=16  $ K = 4
+* M1, M2 and their loads are unit instances, because the kit draws one
+* length error per instance and I R across XRDEG is only 65 mV. As four
+* devices the reference current spread by 7.8 percent (sigma).
+XMP1_1         ngate      pgate      vdd        vdd  sg13_lv_pmos  w=4u    l=1u     ng=1  $ 1.25 uA/um, long L for mirror accuracy, 9 units
+XMP1_2         ngate      pgate      vdd        vdd  sg13_lv_pmos  w=4u    l=1u     ng=1  $ unit 2 of 9
+XMP1_3         ngate      pgate      vdd        vdd  sg13_lv_pmos  w=4u    l=1u     ng=1  $ unit 3 of 9
+XMP1_4         ngate      pgate      vdd        vdd  sg13_lv_pmos  w=4u    l=1u     ng=1  $ unit 4 of 9
+XMP1_5         ngate      pgate      vdd        vdd  sg13_lv_pmos  w=4u    l=1u     ng=1  $ unit 5 of 9
+XMP1_6         ngate      pgate      vdd        vdd  sg13_lv_pmos  w=4u    l=1u     ng=1  $ unit 6 of 9
+XMP1_7         ngate      pgate      vdd        vdd  sg13_lv_pmos  w=4u    l=1u     ng=1  $ unit 7 of 9
+XMP1_8         ngate      pgate      vdd        vdd  sg13_lv_pmos  w=4u    l=1u     ng=1  $ unit 8 of 9
+XMP1_9         ngate      pgate      vdd        vdd  sg13_lv_pmos  w=4u    l=1u     ng=1  $ unit 9 of 9
+XMC1           ngate      casref     mid1       vss  sg13_lv_nmos  w=12u   l=0.13u  ng=4  $ same unit as M1, source lands near rfin level
+XM1_1          mid1       ngate      vss        vss  sg13_lv_nmos  w=3u    l=0.13u  ng=1  $ gm device, one MN_CG finger a unit, 4 units
+XM1_2          mid1       ngate      vss        vss  sg13_lv_nmos  w=3u    l=0.13u  ng=1  $ unit 2 of 4
+XM1_3          mid1       ngate      vss        vss  sg13_lv_nmos  w=3u    l=0.13u  ng=1  $ unit 3 of 4
+XM1_4          mid1       ngate      vss        vss  sg13_lv_nmos  w=3u    l=0.13u  ng=1  $ unit 4 of 4
+XMP2_1         pgate      pgate      vdd        vdd  sg13_lv_pmos  w=4u    l=1u     ng=1  $ matches XMP1
+XMP2_2         pgate      pgate      vdd        vdd  sg13_lv_pmos  w=4u    l=1u     ng=1  $ unit 2 of 9
+XMP2_3         pgate      pgate      vdd        vdd  sg13_lv_pmos  w=4u    l=1u     ng=1  $ unit 3 of 9
+XMP2_4         pgate      pgate      vdd        vdd  sg13_lv_pmos  w=4u    l=1u     ng=1  $ unit 4 of 9
+XMP2_5         pgate      pgate      vdd        vdd  sg13_lv_pmos  w=4u    l=1u     ng=1  $ unit 5 of 9
+XMP2_6         pgate      pgate      vdd        vdd  sg13_lv_pmos  w=4u    l=1u     ng=1  $ unit 6 of 9
+XMP2_7         pgate      pgate      vdd        vdd  sg13_lv_pmos  w=4u    l=1u     ng=1  $ unit 7 of 9
+XMP2_8         pgate      pgate      vdd        vdd  sg13_lv_pmos  w=4u    l=1u     ng=1  $ unit 8 of 9
+XMP2_9         pgate      pgate      vdd        vdd  sg13_lv_pmos  w=4u    l=1u     ng=1  $ unit 9 of 9
+XMC2           pgate      casref     mid2       vss  sg13_lv_nmos  w=48u   l=0.13u  ng=16 $ 4x XMC1, so Vgs drop tracks M1 to M2
+XM2_1          mid2       ngate      degen      vss  sg13_lv_nmos  w=3u    l=0.13u  ng=1  $ K = 4, 16 units
+XM2_2          mid2       ngate      degen      vss  sg13_lv_nmos  w=3u    l=0.13u  ng=1  $ unit 2 of 16
+XM2_3          mid2       ngate      degen      vss  sg13_lv_nmos  w=3u    l=0.13u  ng=1  $ unit 3 of 16
+XM2_4          mid2       ngate      degen      vss  sg13_lv_nmos  w=3u    l=0.13u  ng=1  $ unit 4 of 16
+XM2_5          mid2       ngate      degen      vss  sg13_lv_nmos  w=3u    l=0.13u  ng=1  $ unit 5 of 16
+XM2_6          mid2       ngate      degen      vss  sg13_lv_nmos  w=3u    l=0.13u  ng=1  $ unit 6 of 16
+XM2_7          mid2       ngate      degen      vss  sg13_lv_nmos  w=3u    l=0.13u  ng=1  $ unit 7 of 16
+XM2_8          mid2       ngate      degen      vss  sg13_lv_nmos  w=3u    l=0.13u  ng=1  $ unit 8 of 16
+XM2_9          mid2       ngate      degen      vss  sg13_lv_nmos  w=3u    l=0.13u  ng=1  $ unit 9 of 16
+XM2_10         mid2       ngate      degen      vss  sg13_lv_nmos  w=3u    l=0.13u  ng=1  $ unit 10 of 16
+XM2_11         mid2       ngate      degen      vss  sg13_lv_nmos  w=3u    l=0.13u  ng=1  $ unit 11 of 16
+XM2_12         mid2       ngate      degen      vss  sg13_lv_nmos  w=3u    l=0.13u  ng=1  $ unit 12 of 16
+XM2_13         mid2       ngate      degen      vss  sg13_lv_nmos  w=3u    l=0.13u  ng=1  $ unit 13 of 16
+XM2_14         mid2       ngate      degen      vss  sg13_lv_nmos  w=3u    l=0.13u  ng=1  $ unit 14 of 16
+XM2_15         mid2       ngate      degen      vss  sg13_lv_nmos  w=3u    l=0.13u  ng=1  $ unit 15 of 16
+XM2_16         mid2       ngate      degen      vss  sg13_lv_nmos  w=3u    l=0.13u  ng=1  $ unit 16 of 16
 XRDEG          degen      vss        vss             rppd          w=2u    l=10.8u          $ 1.53 kohm sets 45 uA at typical
 
 * ----------------------------------------------------------------------------

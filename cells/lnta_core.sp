@@ -49,7 +49,7 @@ XMP_M5    vss     mbg      outp_i  outp_i  sg13_lv_pmos  w=28.8u l=0.13u ng=8   
 * mirror gate sits V_ls below x, so the diode side keeps Vsd = Vsg - V_ls and
 * outp_i follows x up by that amount. MP_T takes what is left of vdd.
 XR_LS     x       mbg      vss     rppd  w=1u   l=75u                           $ 19.3 kohm, V_ls 0.28 V cold to 0.21 V hot
-XC_LS     x       mbg      cap_cmim  w=63u l=63u                                $ 6 pF, gate follows x within 2 %
+XC_LS     x       mbg      cap_cmim  w=45u l=45u                                $ 3.1 pF, half the bottom plate on mbg of 6 pF
 XMN_LSD   ib_ls   ib_ls    vss     vss     sg13_lv_nmos  w=40u  l=3u    ng=4    $ level-shift current diode, long against DIBL
 XMN_LSM   mbg     ib_ls    vss     vss     sg13_lv_nmos  w=40u  l=3u    ng=4    $ 1:1, weak inversion for 0.15 V at slow
 
@@ -59,10 +59,12 @@ XMN_LSM   mbg     ib_ls    vss     vss     sg13_lv_nmos  w=40u  l=3u    ng=4    
 
 * MP_T is drawn in 10 um fingers, the widest that keep every point of
 * its diffusion within 20 um of the n-well tie (rule LU.a); its gate
-* carries no signal.
+* carries no signal. At L 0.2 um it keeps the Vdsat of 1320 um at 0.3 um
+* with a quarter less drain capacitance on outp_i, which sets how much
+* the p side lags behind the mixer's switches.
 * The source resistor degenerates MP_T. Its drain noise current falls by
 * (1 + gm R)^2, about 2.6 here, and its output resistance rises, for 52 mV.
-XMP_T     outp_i  vg_t     tsrc    vdd     sg13_lv_pmos  w=1320u l=0.3u ng=132  $ 3.1 mA, wide for Vsd at 1.08 V and 105 C
+XMP_T     outp_i  vg_t     tsrc    vdd     sg13_lv_pmos  w=1000u l=0.2u ng=100  $ 3.1 mA, wide for Vsd at 1.08 V and 105 C
 XR_TS     vdd     tsrc     vss     rppd  w=40u  l=2.3u                          $ 15 ohm
 XR_T      vcmfb_p vg_t     vss     rppd  w=0.5u l=9.5u                          $ 5 kohm
 XC_T      vg_t    vdd      cap_cmim  w=75u l=75u                                $ 8.4 pF, also shunts the MP_T Cgd feedthrough
@@ -115,7 +117,7 @@ XR_BP     vcmfb_n vg_p1    vss     rppd  w=0.5u l=19u                           
 * give both outputs the same load phase at 100 MHz, and XC_TRIM adds the lag
 * of node x to outn_i near 1 GHz.
 XC_OP     outp_i  outp     cap_cmim  w=75u l=75u m=8                            $ 68 pF, bottom plate on the mixer side
-XC_ON     outn_i  outn     cap_cmim  w=75u l=75u m=5                            $ 42 pF, bottom plate on the mixer side
+XC_ON     outn_i  outn     cap_cmim  w=75u l=75u m=6                            $ 50 pF, bottom plate on the mixer side
 XC_TRIM   outn_i  vss      cap_cmim  w=40u l=40u                                $ 2.4 pF, matches the outp_i load phase
 
 * ----------------------------------------------------------------------------

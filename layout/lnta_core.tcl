@@ -844,7 +844,7 @@ row {
         mos XMP_DUMMY2  outp_i  outp_i  outp_i  {*}$mirror_unit
     }
     group pmos vdd {
-        mos XMP_T     outp_i   vg_t     tsrc  1320 0.3   132
+        mos XMP_T     outp_i   vg_t     tsrc  1000 0.2   100
         mos XMP_PD2   vg_t     en       vdd   1    0.13  1
     }
     group nmos vss {
@@ -852,8 +852,8 @@ row {
         res XR_T      vcmfb_p  vg_t     0.5  9.5
     }
 } {
-    # Five active copies and three dummies, the same plate area as XC_OP
-    cap XC_ON     outn_i   outn     75  75  8  4  3
+    # Six active copies and two dummies, the same plate area as XC_OP
+    cap XC_ON     outn_i   outn     75  75  8  4  2
     cap_at [expr {[right_of XMN1_8] - 72.0}]
     cap XC_CN     rfin     vg_n1    68  68
     cap_at [expr {[left_of XMP1_1] - 4.0}]
@@ -865,7 +865,7 @@ row {
     cap XC_DLY    dly      vss      57  56  2
     cap_at [expr {[left_of XMN_LS] - 10.0}]
     riser XR_LS   mbg      x        1   75
-    cap XC_LS     x        mbg      63  63
+    cap XC_LS     x        mbg      45  45
     cap_at [expr {[left_of XMP_DUMMY1] - 4.0}]
     cap XC_OP     outp_i   outp     75  75  8  4
     cap XC_T      vg_t     vdd      75  75

@@ -79,11 +79,11 @@ let sat_margin_mv = vecmin(margins)
 print margin_cg_mv margin_d_mv margin_m_mv margin_shift_mv margin_top_mv margin_n1_mv margin_cascode_mv margin_p1_mv sat_margin_mv
 
 * Reference and its mirrors
-let bias_m1_mv      = 1000 * @n.xdut.xbias.xm1.nsg13_lv_nmos[vsat]
-let bias_m2_mv      = 1000 * @n.xdut.xbias.xm2.nsg13_lv_nmos[vsat]
+let bias_m1_mv      = 1000 * @n.xdut.xbias.xm1_1.nsg13_lv_nmos[vsat]
+let bias_m2_mv      = 1000 * @n.xdut.xbias.xm2_1.nsg13_lv_nmos[vsat]
 let bias_mc1_mv     = 1000 * @n.xdut.xbias.xmc1.nsg13_lv_nmos[vsat]
 let bias_mc2_mv     = 1000 * @n.xdut.xbias.xmc2.nsg13_lv_nmos[vsat]
-let bias_mp1_mv     = 1000 * @n.xdut.xbias.xmp1.nsg13_lv_pmos[vsat]
+let bias_mp1_mv     = 1000 * @n.xdut.xbias.xmp1_1.nsg13_lv_pmos[vsat]
 let bias_mp3_mv     = 1000 * @n.xdut.xbias.xmp3.nsg13_lv_pmos[vsat]
 let bias_mp4_mv     = 1000 * @n.xdut.xbias.xmp4.nsg13_lv_pmos[vsat]
 let bias_mp5_mv     = 1000 * @n.xdut.xbias.xmp5.nsg13_lv_pmos[vsat]

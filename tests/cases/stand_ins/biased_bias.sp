@@ -13,13 +13,13 @@ Vgp    gp    vss  {vdd - 0.6}
 Vdn    dn    vss  {v_bias_d}
 Vdp    dp    vss  {vdd - v_bias_d}
 Vdmc1  dmc1  vss  {v_mc1_d}
-XM1      dn    gn  vss  vss  sg13_lv_nmos  w=12u  l=0.13u  ng=4
-XM2      dn    gn  vss  vss  sg13_lv_nmos  w=48u  l=0.13u  ng=16
+XM1_1    dn    gn  vss  vss  sg13_lv_nmos  w=3u   l=0.13u  ng=1
+XM2_1    dn    gn  vss  vss  sg13_lv_nmos  w=3u   l=0.13u  ng=1
 XMC1     dmc1  gn  vss  vss  sg13_lv_nmos  w=12u  l=0.13u  ng=4
 XMC2     dn    gn  vss  vss  sg13_lv_nmos  w=48u  l=0.13u  ng=16
 XMCS1    dn    gn  vss  vss  sg13_lv_nmos  w=12u  l=0.13u  ng=2
 XMCSC1   dn    gn  vss  vss  sg13_lv_nmos  w=12u  l=0.13u  ng=1
-XMP1     dp    gp  vdd  vdd  sg13_lv_pmos  w=36u  l=1u     ng=9
+XMP1_1   dp    gp  vdd  vdd  sg13_lv_pmos  w=4u   l=1u     ng=1
 XMP3     dp    gp  vdd  vdd  sg13_lv_pmos  w=144u l=1u     ng=36
 XMP4     dp    gp  vdd  vdd  sg13_lv_pmos  w=36u  l=1u     ng=9
 XMP5     dp    gp  vdd  vdd  sg13_lv_pmos  w=288u l=1u     ng=72
