@@ -270,16 +270,42 @@ proc fit::worst_product {lower upper} {
     return [expr {max($lower, $upper)}]
 }
 
-# Two tones V1 at f1 and V2 at f2 at the pin give, through a cubic at the
-# input y = x + c x^3 and the small-signal transfer H,
-#   Y(2 f1 - f2) = (3/4) c V1^2 conj(V2) H(2 f1 - f2)
-#   Y(2 f2 - f1) = (3/4) c V2^2 conj(V1) H(2 f2 - f1)
-# Arguments are phasors. Returns |c| from the larger of the two estimates,
-# so that the model's intercept is that of the worse product.
-proc fit::cubic_size {v1 v2 lower upper h_lower h_upper} {
-    set low  [div $lower [scale [mul [mul [mul $v1 $v1] [conj $v2]] $h_lower] 0.75]]
-    set high [div $upper [scale [mul [mul [mul $v2 $v2] [conj $v1]] $h_upper] 0.75]]
-    return [worst_product [magnitude $low] [magnitude $high]]
+# Two tones V1 at f1 and V2 at f2 at the pin give, through y = x + c x^3
+# + d x^5 at the input and the small-signal transfer H,
+#   Y(2 f1 - f2) = H(2 f1 - f2) V1^2 conj(V2) ((3/4) c + d w1)
+#   Y(2 f2 - f1) = H(2 f2 - f1) V2^2 conj(V1) ((3/4) c + d w2)
+#   w1 = (5/4) |V1|^2 + (15/8) |V2|^2,  w2 = (5/4) |V2|^2 + (15/8) |V1|^2
+# Arguments are phasors. Returns the larger product's abs((3/4) c + d w)
+# and its weight w, so that the model's intercept is that of the worse
+# product.
+proc fit::normalized_product {v1 v2 lower upper h_lower h_upper} {
+    set low  [magnitude [div $lower [mul [mul [mul $v1 $v1] [conj $v2]] $h_lower]]]
+    set high [magnitude [div $upper [mul [mul [mul $v2 $v2] [conj $v1]] $h_upper]]]
+    set worst [worst_product $low $high]
+    set first  [expr {pow([magnitude $v1], 2)}]
+    set second [expr {pow([magnitude $v2], 2)}]
+    if {$low >= $high} {return [list $worst [expr {1.25 * $first + 1.875 * $second}]]}
+    return [list $worst [expr {1.25 * $second + 1.875 * $first}]]
+}
+
+# Cubic and quintic through the normalized products {q weight} of two runs,
+# the cubic with the given sign (-1 where the tones compress). Between zero
+# and the upper run the products must keep the cubic's sign, so that abs(q)
+# is linear in the weight; a line that reaches zero below the lower run
+# holds no cubic.
+proc fit::cubic_quintic {lower_run upper_run sign} {
+    if {[llength $lower_run] != 2 || [llength $upper_run] != 2} {error "each run needs a product and a weight"}
+    foreach value [concat $lower_run $upper_run] {
+        if {![string is double -strict $value] || !($value > 0)} {error "product or weight $value is not positive"}
+    }
+    if {$sign != 1 && $sign != -1} {error "sign $sign is neither 1 nor -1"}
+    lassign $lower_run q_lower w_lower
+    lassign $upper_run q_upper w_upper
+    if {$w_lower == $w_upper} {error "both runs have the weight $w_lower"}
+    set slope [expr {($q_upper - $q_lower) / ($w_upper - $w_lower)}]
+    set base  [expr {$q_lower - $slope * $w_lower}]
+    if {$base <= 0} {error "the products fall to zero below the lower run, so no cubic holds them"}
+    return [list [expr {$sign * $base / 0.75}] [expr {$sign * $slope}]]
 }
 
 # Growth of the third-order products between two tone levels, in dB per dB

@@ -27,13 +27,19 @@ module lnta #(
     real f_high_pass_p, f_high_pass_n;  // Hz, coupling and bias zero
     real f_low_pass_p, f_low_pass_n;    // Hz, output pole
     real cubic;                         // 1/V^2, input-referred a3/a1
+    real quintic;                       // 1/V^4, input-referred a5/a1
     real noise_white;                   // V/sqrt(Hz) at the pin
     real noise_rise;                    // V/sqrt(Hz) of the rising part at 1 GHz
     real r_in, c_in;                    // input match
     real i_on, i_off;                   // A, supply current enabled and in power-down
     real wake_tau;                      // s, gain settling after en rises
 
-    localparam int NAMES = 16;
+    localparam int NAMES = 17;
+
+    // Neither NaN nor infinite
+    function automatic bit finite(input real value);
+        return value == value && value - value == 0.0;
+    endfunction
 
     // First character of a right-justified text vector
     function automatic [7:0] leading(input reg [8*24-1:0] text);
@@ -74,13 +80,14 @@ module lnta #(
                 "f_low_pass_p":  begin f_low_pass_p  = value; found[6]  = 1; end
                 "f_low_pass_n":  begin f_low_pass_n  = value; found[7]  = 1; end
                 "cubic":         begin cubic         = value; found[8]  = 1; end
-                "noise_white":   begin noise_white   = value; found[9]  = 1; end
-                "noise_rise":    begin noise_rise    = value; found[10] = 1; end
-                "r_in":          begin r_in          = value; found[11] = 1; end
-                "c_in":          begin c_in          = value; found[12] = 1; end
-                "i_on":          begin i_on          = value; found[13] = 1; end
-                "i_off":         begin i_off         = value; found[14] = 1; end
-                "wake_tau":      begin wake_tau      = value; found[15] = 1; end
+                "quintic":       begin quintic       = value; found[9]  = 1; end
+                "noise_white":   begin noise_white   = value; found[10] = 1; end
+                "noise_rise":    begin noise_rise    = value; found[11] = 1; end
+                "r_in":          begin r_in          = value; found[12] = 1; end
+                "c_in":          begin c_in          = value; found[13] = 1; end
+                "i_on":          begin i_on          = value; found[14] = 1; end
+                "i_off":         begin i_off         = value; found[15] = 1; end
+                "wake_tau":      begin wake_tau      = value; found[16] = 1; end
                 default:         $fatal(1, "lnta: %s: unknown parameter %s", path, name);
             endcase
         end
@@ -90,7 +97,8 @@ module lnta #(
         if (gain_p <= 0 || gain_n <= 0 || f_high_pass_p <= 0 || f_high_pass_n <= 0 ||
             f_low_pass_p <= 0 || f_low_pass_n <= 0 ||
             r_in <= 0 || c_in < 0 || wake_tau <= 0 || noise_white < 0 ||
-            noise_rise < 0 || delay_p < 0 || delay_n < 0)
+            noise_rise < 0 || delay_p < 0 || delay_n < 0 ||
+            !finite(cubic) || !finite(quintic))
             $fatal(1, "lnta: %s holds a value out of range", path);
     endfunction
 
@@ -205,7 +213,7 @@ module lnta #(
     // Signal path, one step at a time
     // ------------------------------------------------------------------------
 
-    real input_now, shaped, rise, noise;
+    real input_now, square, shaped, rise, noise;
 
     always begin
         #(STEP_PS);
@@ -225,7 +233,7 @@ module lnta #(
             outn = nan();
             idd  = i_on;
         end else begin
-            // Third-order term and input-referred noise
+            // Third- and fifth-order terms and input-referred noise
             noise = 0.0;
             if (NOISE) begin
                 rise  = rise_sigma * $dist_normal(seed, 0, 1000000) / 1.0e6;
@@ -233,7 +241,8 @@ module lnta #(
                       + (rise - rise_last) / step;
                 rise_last = rise;
             end
-            shaped = input_now + cubic * input_now * input_now * input_now + noise;
+            square = input_now * input_now;
+            shaped = input_now * (1.0 + square * (cubic + quintic * square)) + noise;
 
             // Each output's zero and pole
             band_pass(shaped, core_last, f_high_pass_p, f_low_pass_p, high_p, low_p);

@@ -20,20 +20,30 @@ set wake_hz      200e6
 set wake_edge_s  100e-9
 set band_db      1.0
 
-# Two tones 10 MHz apart at two levels 10 dB apart. Closer tones give
-# slightly larger products but need longer runs (datasheet 8.3). Each run
-# starts from the operating point, ramps the tones in, and is read over one
-# beat period once the gate networks and amplifier N have settled.
-set tone_hz      {490e6 500e6}
-set tone_volts   {0.0158114 0.05}
-set tone_ramp_s  20e-9
-set tone_step_s  80e-12
-set settle_s     500e-9
+# Two tones 10 MHz apart at three levels per tone at the source. The cubic
+# comes from the lowest, the quintic from the highest, and the model is
+# compared with the transistors at the middle one, which the fit does not
+# use. Closer tones give slightly larger products but need longer runs
+# (datasheet 8.3). Each run starts from the operating point, ramps the tones
+# in, and is read over one beat period once the gate networks and amplifier
+# N have settled.
+set tone_hz       {490e6 500e6}
+set cubic_volts   0.005
+set compare_volts 0.0281171
+set quintic_volts 0.05
+set tone_ramp_s   20e-9
+set settle_s      500e-9
 
-# The products must grow by 30 +/- 4 dB per 10 dB, which tells a cubic from
-# a square, a fifth order or a settling bias. At slow, where the 50 mV
-# products reach -34 dBc, they grow by about 32.5 dB.
-set growth_limit 0.4
+# Steps of 80 ps leave a numerical floor 60 to 77 dB below the tones, which
+# swamps the products below about 30 mV per tone at typical and fast. At
+# 40 ps the floor lies near -110 dBc, and 20 ps moves the products by less
+# than 0.01 dB.
+set tone_step_s   40e-12
+
+# Between the cubic's level and the comparison level the larger product
+# must grow by 30 +/- 1 dB per 10 dB, as a cubic's does. A settling bias,
+# the numerical floor or a higher order grows otherwise.
+set growth_limit  0.1
 
 foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER PDK_ROOT} {
     if {![info exists ::env($name)]} {fail "$name is not set"}
@@ -114,7 +124,7 @@ if {[catch {
     simulate noise model/rigs/noise.sp
 
     # The table is read from a little before and to a little after the window
-    foreach name {tones_low tones_high} volts $tone_volts {
+    foreach name {tones_cubic tones_compare tones_quintic} volts [list $cubic_volts $compare_volts $quintic_volts] {
         simulate $name model/rigs/tones.sp [dict create \
             tone_volts $volts first_hz $f1 second_hz $f2 ramp_s $tone_ramp_s step_s $tone_step_s \
             start_s [expr {$window_start - 1e-9}] stop_s [expr {$window_stop + 1e-9}]]
@@ -175,30 +185,47 @@ if {[catch {
     lassign [columns [table noise.dat] {inoise ratio}] noise_hz densities noise_ratios
     set noise [fit::noise $noise_hz $densities $noise_ratios]
 
-    # Third-order term over one settled beat period. The size comes from the
-    # lower level, once the products have grown as a cubic's between the
-    # two; the sign comes from the upper level's compression.
+    # Third- and fifth-order terms over one settled beat period. The
+    # transistors' pin voltage rises with the level (0.4 dB at 50 mV per
+    # tone at typical) while the model's match is linear, so every run is
+    # referred to the pin tones of the cubic's run, scaled by level. The
+    # polynomial then carries the whole source-referred curve, and the sign
+    # comes from the tones' compression between the outer runs.
     set lower_hz [expr {2 * $f1 - $f2}]
     set upper_hz [expr {2 * $f2 - $f1}]
-    foreach f [list $f1 $f2 $lower_hz $upper_hz] {
+    foreach f [list $lower_hz $upper_hz] {
         if {![dict exists $point_transfer [expr {round($f / 1e6)}]]} {error "no transistor point at $f Hz"}
         set h($f) [dict get $point_transfer [expr {round($f / 1e6)}]]
     }
-    foreach name {tones_low tones_high} {
+    foreach name {tones_cubic tones_compare tones_quintic} {
         lassign [columns [table $name.dat] {input output}] times inputs outputs
         set products($name) [fit::two_tone $times $inputs $outputs $f1 $f2 $window_start $window_stop]
         set product_size($name) [fit::worst_product [fit::magnitude [dict get $products($name) lower]] \
             [fit::magnitude [dict get $products($name) upper]]]
     }
-    lassign $tone_volts low_volts high_volts
-    set growth [fit::third_order_growth $low_volts $product_size(tones_low) $high_volts $product_size(tones_high) $growth_limit]
-    dict with products(tones_low) {
-        set cubic [fit::cubic_size $v1 $v2 $lower $upper $h($lower_hz) $h($upper_hz)]
+    dict with products(tones_cubic) {
+        set pin1 $v1
+        set pin2 $v2
+        set small1 [fit::div $y1 $v1]
+        set small2 [fit::div $y2 $v2]
     }
-    dict with products(tones_high) {
-        if {[fit::compressive $v1 $v2 $y1 $y2 $h($f1) $h($f2)]} {set cubic [expr {-$cubic}]}
+    set sign 1
+    foreach name {tones_cubic tones_quintic} volts [list $cubic_volts $quintic_volts] {
+        set linear1 [fit::scale $pin1 [expr {$volts / $cubic_volts}]]
+        set linear2 [fit::scale $pin2 [expr {$volts / $cubic_volts}]]
+        dict with products($name) {
+            set normalized($name) [fit::normalized_product $linear1 $linear2 $lower $upper $h($lower_hz) $h($upper_hz)]
+            if {$name eq "tones_quintic" && [fit::compressive $linear1 $linear2 $y1 $y2 $small1 $small2]} {
+                set sign -1
+            }
+        }
     }
-    set transistor_iip3 [fit::two_tone_dbm $high_volts $products(tones_high)]
+    set growth [fit::third_order_growth $cubic_volts $product_size(tones_cubic) \
+        $compare_volts $product_size(tones_compare) $growth_limit]
+    set growth_high [expr {log($product_size(tones_quintic) / $product_size(tones_compare))
+                           / log($quintic_volts / $compare_volts)}]
+    lassign [fit::cubic_quintic $normalized(tones_cubic) $normalized(tones_quintic) $sign] cubic quintic
+    set transistor_iip3 [fit::two_tone_dbm $compare_volts $products(tones_compare)]
 
     # Wake-up
     lassign [columns [table wake.dat] {output}] wake_times wake_values
@@ -215,6 +242,7 @@ if {[catch {
         f_low_pass_p  [dict get $side_p f_low_pass] \
         f_low_pass_n  [dict get $side_n f_low_pass] \
         cubic         $cubic \
+        quintic       $quintic \
         noise_white   [dict get $noise noise_white] \
         noise_rise    [dict get $noise noise_rise] \
         r_in          [dict get $match r_in] \
@@ -270,10 +298,13 @@ if {[catch {
                         / (2 * [tone::amplitude $times $inputs $compare_hz $start $stop])}]
     set error_db [expr {abs(20 * log10($model_gm / $transistor_gm))}]
 
-    # Two tones over one beat period: intercept of the worse product, referred
-    # to the source through the model's match
+    # Two tones over one beat period at the comparison level, put on the pin
+    # through the model's match: intercept of the worse product, referred
+    # back to the source
+    set divider [fit::divider [dict get $parameters r_in] [dict get $parameters c_in] $compare_hz]
+    set pin_volts [expr {$compare_volts * $divider}]
     set beat_s [expr {$window_stop - $window_start}]
-    lassign [model_run model_tones [list +amplitude=$model_volts +first_hz=$f1 \
+    lassign [model_run model_tones [list +amplitude=$pin_volts +first_hz=$f1 \
         +second_hz=$f2 +settle_ns=$settle_ns +window_ns=[expr {1e9 * $beat_s}]]] times inputs differences
     lassign [fit::sampled_window $times $beat_s] start stop
     set model_products [fit::two_tone $times $inputs $differences $f1 $f2 $start $stop]
@@ -281,8 +312,7 @@ if {[catch {
                           + [fit::magnitude [dict get $model_products y2]]) / 2}]
     set third [fit::worst_product [fit::magnitude [dict get $model_products lower]] \
         [fit::magnitude [dict get $model_products upper]]]
-    set intercept [fit::intercept $model_volts $fundamental $third]
-    set divider [fit::divider [dict get $parameters r_in] [dict get $parameters c_in] $compare_hz]
+    set intercept [fit::intercept $pin_volts $fundamental $third]
     set iip3 [fit::available_dbm $intercept $divider]
 
     set noise_figure [fit::noise_figure_db $noise $compare_hz [dict get $point_ratio $compare_key]]
@@ -294,6 +324,7 @@ puts [format "gm_err_db = %.4f" $error_db]
 puts [format "iip3_dbm = %.3f" $iip3]
 puts [format "iip3_transistor_dbm = %.3f" $transistor_iip3]
 puts [format "im3_growth_db = %.2f" [expr {10 * $growth}]]
+puts [format "im3_growth_high_db = %.2f" [expr {10 * $growth_high}]]
 if {$corner eq "typical"} {
     puts [format "iip3_agree_db = %.3f" [expr {abs($iip3 - $transistor_iip3)}]]
 }

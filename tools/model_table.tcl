@@ -29,6 +29,7 @@ set units {
     f_low_pass_p  {GHz      1e-9}
     f_low_pass_n  {GHz      1e-9}
     cubic         {1/V^2    1}
+    quintic       {1/V^4    1}
     noise_white   {nV/rtHz  1e9}
     noise_rise    {nV/rtHz  1e9}
     r_in          {ohm      1}

@@ -9,9 +9,12 @@ module lnta_model_tb;
     parameter real STEP_PS = 2.0;
     parameter bit  NOISE   = 0;
 
-    localparam real PI      = 3.141592653589793;
-    localparam real TONE_HZ = 500e6;
-    localparam real VOLTS   = 1e-3;
+    localparam real PI         = 3.141592653589793;
+    localparam real TONE_HZ    = 500e6;
+    localparam real VOLTS      = 1e-3;
+    localparam real FIRST_HZ   = 490e6;
+    localparam real SECOND_HZ  = 500e6;
+    localparam real PAIR_VOLTS = 0.05;
 
     real  rfin, iin, outp, outn, idd;
     logic en;
@@ -59,18 +62,21 @@ module lnta_model_tb;
     // Tone
     // ------------------------------------------------------------------------
 
-    real tone_volts;
+    real tone_volts, pair_volts;
+    real now;
     initial begin
         rfin = 0.0;
         #(STEP_PS / 2);
         forever begin
-            rfin = unknown_input ? nan() : tone_volts * $sin(2 * PI * TONE_HZ * $realtime * 1e-12);
+            now = $realtime * 1e-12;
+            rfin = unknown_input ? nan() : tone_volts * $sin(2 * PI * TONE_HZ * now)
+                + pair_volts * ($sin(2 * PI * FIRST_HZ * now) + $sin(2 * PI * SECOND_HZ * now));
             #(STEP_PS);
         end
     end
 
-    // Peak amplitude of (outp - outn) / 2 at the tone over a window
-    task automatic amplitude(input real window_s, output real result);
+    // Peak amplitude of (outp - outn) / 2 at f over a window
+    task automatic amplitude_at(input real f, input real window_s, output real result);
         real re, im, t, value;
         int  count;
         re = 0.0;
@@ -80,10 +86,14 @@ module lnta_model_tb;
             #(STEP_PS);
             t = $realtime * 1e-12;
             value = (outp - outn) / 2.0;
-            re += value * $cos(2 * PI * TONE_HZ * t);
-            im -= value * $sin(2 * PI * TONE_HZ * t);
+            re += value * $cos(2 * PI * f * t);
+            im -= value * $sin(2 * PI * f * t);
         end
         result = 2.0 * $sqrt(re * re + im * im) / count;
+    endtask
+
+    task automatic amplitude(input real window_s, output real result);
+        amplitude_at(TONE_HZ, window_s, result);
     endtask
 
     // One output's transfer at f, from the parameters
@@ -101,12 +111,16 @@ module lnta_model_tb;
         im = gain * (shape_im * $cos(2 * PI * f * delay) - shape_re * $sin(2 * PI * f * delay));
     endtask
 
-    // Expected differential transconductance at the tone
-    task automatic expected_gm(output real result);
+    // Expected differential transconductance at f
+    task automatic expected_gm_at(input real f, output real result);
         real p_re, p_im, n_re, n_im;
-        side(TONE_HZ, dut.gain_p, dut.f_high_pass_p, dut.f_low_pass_p, dut.delay_p, p_re, p_im);
-        side(TONE_HZ, dut.gain_n, dut.f_high_pass_n, dut.f_low_pass_n, dut.delay_n, n_re, n_im);
+        side(f, dut.gain_p, dut.f_high_pass_p, dut.f_low_pass_p, dut.delay_p, p_re, p_im);
+        side(f, dut.gain_n, dut.f_high_pass_n, dut.f_low_pass_n, dut.delay_n, n_re, n_im);
         result = $sqrt((p_re + n_re) ** 2 + (p_im + n_im) ** 2) / 2.0;
+    endtask
+
+    task automatic expected_gm(output real result);
+        expected_gm_at(TONE_HZ, result);
     endtask
 
     // ------------------------------------------------------------------------
@@ -180,6 +194,19 @@ module lnta_model_tb;
               "rising output noise off its parameter");
     endtask
 
+    // Two equal tones of amplitude a give the product at 2 f1 - f2 through
+    // the transfer there, a^3 abs((3/4) cubic + (25/8) quintic a^2)
+    task automatic intermodulation_case();
+        real measured, expected, gm;
+        en = 1'b1;
+        #(settle_s * 1e12);
+        amplitude_at(2 * FIRST_HZ - SECOND_HZ, 100e-9, measured);
+        expected_gm_at(2 * FIRST_HZ - SECOND_HZ, gm);
+        expected = gm * PAIR_VOLTS ** 3 * $abs(0.75 * dut.cubic + 3.125 * dut.quintic * PAIR_VOLTS ** 2);
+        $display("intermodulation: %g A, expected %g A", measured, expected);
+        check($abs(measured / expected - 1) < 0.01, "intermodulation off the cubic and quintic");
+    endtask
+
     task automatic tone_case();
         real measured, expected, early, late;
 
@@ -232,6 +259,7 @@ module lnta_model_tb;
         unknown_allowed = 0;
         unknown_input = 0;
         tone_volts = $test$plusargs("tone_case") ? VOLTS : 0.0;
+        pair_volts = $test$plusargs("intermodulation_case") ? PAIR_VOLTS : 0.0;
         en = 1'b0;
         #100000;
 
@@ -242,6 +270,7 @@ module lnta_model_tb;
         if ($test$plusargs("white_case")) white_case();
         else if ($test$plusargs("rising_case")) rising_case();
         else if ($test$plusargs("tone_case")) tone_case();
+        else if ($test$plusargs("intermodulation_case")) intermodulation_case();
         else $fatal(1, "lnta_model_tb: no case named");
 
         if (errors == 0) $display("PASS");

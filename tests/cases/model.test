@@ -48,6 +48,11 @@ test noise-rising {rising input noise gives its density near 0.9 GHz} -body {
     list $status [regexp -line {^PASS$} $output]
 } -result {0 1}
 
+test intermodulation {two tones give the product of the cubic and quintic} -body {
+    lassign [run $tone +lnta_params=[file join $cases model_case.params] +intermodulation_case] status output
+    list $status [regexp -line {^PASS$} $output]
+} -result {0 1}
+
 test missing-file {a missing parameter file stops the run} -body {
     lassign [run $tone +lnta_params=[file join $work none.params] +tone_case] status output
     list $status [regexp {no parameter file} $output]
@@ -63,6 +68,30 @@ test missing-parameter {a file without one parameter stops the run} -body {
     close $handle
     lassign [run $tone +lnta_params=$path +tone_case] status output
     list $status [regexp {lacks parameters} $output]
+} -result {1 1}
+
+test missing-quintic {a file without the quintic stops the run} -body {
+    set path [file join $work no_quintic.params]
+    set handle [open [file join $cases model_case.params]]
+    set text [read $handle]
+    close $handle
+    set handle [open $path w]
+    puts -nonewline $handle [regsub -line {^quintic.*$} $text ""]
+    close $handle
+    lassign [run $tone +lnta_params=$path +tone_case] status output
+    list $status [regexp {lacks parameters} $output]
+} -result {1 1}
+
+test infinite-quintic {an infinite quintic stops the run} -body {
+    set path [file join $work infinite.params]
+    set handle [open [file join $cases model_case.params]]
+    set text [read $handle]
+    close $handle
+    set handle [open $path w]
+    puts -nonewline $handle [regsub -line {^(quintic\s+).*$} $text {\1-1e999}]
+    close $handle
+    lassign [run $tone +lnta_params=$path +tone_case] status output
+    list $status [regexp {out of range|has no number} $output]
 } -result {1 1}
 
 test garbled-parameter {a parameter without a number stops the run} -body {
@@ -85,6 +114,16 @@ test gain-twice {the testbench fails a model whose gain is off its parameter} -b
     set image [build planted [file join $copy model lnta.sv]]
     lassign [run $image +lnta_params=[file join $cases model_case.params] +tone_case] status output
     list [regexp {transconductance off its parameters} $output] [regexp -line {^PASS$} $output]
+} -result {1 0}
+
+test quintic-sign {the testbench fails a model whose quintic has the wrong sign} -body {
+    set copy [file join $work planted_quintic]
+    file mkdir [file join $copy model]
+    file copy -force $model [file join $copy model lnta.sv]
+    exec patch -s -d $copy -p1 < [file join $cases model_quintic_sign.patch]
+    set image [build planted_quintic [file join $copy model lnta.sv]]
+    lassign [run $image +lnta_params=[file join $cases model_case.params] +intermodulation_case] status output
+    list [regexp {intermodulation off the cubic and quintic} $output] [regexp -line {^PASS$} $output]
 } -result {1 0}
 
 cleanupTests

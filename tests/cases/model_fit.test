@@ -125,39 +125,115 @@ test noise-figure {the fitted noise gives back its noise figure} -body {
 # Third-order term and intercept
 # ----------------------------------------------------------------------------
 
-# Phasors of a cubic c at the input through transfers h_low and h_high
-proc intermodulation {c v1 v2 h_low h_high} {
-    set low  [fit::scale [fit::mul [fit::mul [fit::mul $v1 $v1] [fit::conj $v2]] $h_low] [expr {0.75 * $c}]]
-    set high [fit::scale [fit::mul [fit::mul [fit::mul $v2 $v2] [fit::conj $v1]] $h_high] [expr {0.75 * $c}]]
+# Phasors of a cubic c and a quintic d at the input through transfers
+# h_low and h_high
+proc intermodulation {c v1 v2 h_low h_high {d 0.0}} {
+    set first  [expr {pow([fit::magnitude $v1], 2)}]
+    set second [expr {pow([fit::magnitude $v2], 2)}]
+    set q_low  [expr {0.75 * $c + $d * (1.25 * $first + 1.875 * $second)}]
+    set q_high [expr {0.75 * $c + $d * (1.25 * $second + 1.875 * $first)}]
+    set low  [fit::scale [fit::mul [fit::mul [fit::mul $v1 $v1] [fit::conj $v2]] $h_low] $q_low]
+    set high [fit::scale [fit::mul [fit::mul [fit::mul $v2 $v2] [fit::conj $v1]] $h_high] $q_high]
     return [list $low $high]
 }
 
-test cubic-size {the size of a known cubic from both products} -body {
-    set v1 {0.02 0.01}
-    set v2 {-0.005 0.021}
-    lassign [intermodulation -2.5 $v1 $v2 {0.04 -0.01} {0.035 -0.02}] low high
-    format %.4f [fit::cubic_size $v1 $v2 $low $high {0.04 -0.01} {0.035 -0.02}]
-} -result 2.5000
+# Tones at the pin and transfers at the products
+set v1     {0.02 0.01}
+set v2     {-0.005 0.021}
+set h_low  {0.04 -0.01}
+set h_high {0.035 -0.02}
+set weight_low  [expr {1.25 * 0.0005 + 1.875 * 0.000466}]
+set weight_high [expr {1.25 * 0.000466 + 1.875 * 0.0005}]
 
-test cubic-size-double {twice the products give twice the cubic} -body {
-    set v1 {0.02 0.01}
-    set v2 {-0.005 0.021}
-    lassign [intermodulation 0.7 $v1 $v2 {0.04 -0.01} {0.035 -0.02}] low high
-    format %.4f [fit::cubic_size $v1 $v2 [fit::scale $low 2] [fit::scale $high 2] {0.04 -0.01} {0.035 -0.02}]
-} -result 1.4000
+test normalized-cubic {a known cubic gives 3/4 of its size and the larger product's weight} -body {
+    lassign [intermodulation -2.5 $v1 $v2 $h_low $h_high] low high
+    lassign [fit::normalized_product $v1 $v2 $low $high $h_low $h_high] q weight
+    list [format %.4f [expr {$q / 0.75}]] [expr {abs($weight / $weight_low - 1) < 1e-9}]
+} -result {2.5000 1}
 
-test cubic-size-worst {unequal products give the larger cubic, in either order} -body {
-    set v1 {0.02 0.01}
-    set v2 {-0.005 0.021}
-    set h_low {0.04 -0.01}
-    set h_high {0.035 -0.02}
+test normalized-double {twice the products give twice the size, the same weight} -body {
+    lassign [intermodulation 0.7 $v1 $v2 $h_low $h_high] low high
+    lassign [fit::normalized_product $v1 $v2 [fit::scale $low 2] [fit::scale $high 2] $h_low $h_high] q weight
+    list [format %.4f [expr {$q / 0.75}]] [expr {abs($weight / $weight_low - 1) < 1e-9}]
+} -result {1.4000 1}
+
+test normalized-worst {unequal products give the larger, with its own weight, in either order} -body {
     set low2  [lindex [intermodulation 2.0 $v1 $v2 $h_low $h_high] 0]
     set high3 [lindex [intermodulation 3.0 $v1 $v2 $h_low $h_high] 1]
     set low3  [lindex [intermodulation 3.0 $v1 $v2 $h_low $h_high] 0]
     set high2 [lindex [intermodulation 2.0 $v1 $v2 $h_low $h_high] 1]
-    list [format %.4f [fit::cubic_size $v1 $v2 $low2 $high3 $h_low $h_high]] \
-         [format %.4f [fit::cubic_size $v1 $v2 $low3 $high2 $h_low $h_high]]
-} -result {3.0000 3.0000}
+    lassign [fit::normalized_product $v1 $v2 $low2 $high3 $h_low $h_high] q_a weight_a
+    lassign [fit::normalized_product $v1 $v2 $low3 $high2 $h_low $h_high] q_b weight_b
+    list [format %.4f [expr {$q_a / 0.75}]] [format %.4f [expr {$q_b / 0.75}]] \
+         [expr {abs($weight_a / $weight_high - 1) < 1e-9}] [expr {abs($weight_b / $weight_low - 1) < 1e-9}]
+} -result {3.0000 3.0000 1 1}
+
+test normalized-quintic {a quintic adds its weight times its size} -body {
+    lassign [intermodulation -2.5 $v1 $v2 $h_low $h_high -900.0] low high
+    lassign [fit::normalized_product $v1 $v2 $low $high $h_low $h_high] q weight
+    format %.4f [expr {$q - 0.75 * 2.5 - 900.0 * $weight}]
+} -result 0.0000
+
+# Normalized products of a cubic c and a quintic d at two tone levels,
+# the second tone 0.9 times the first and in quadrature
+proc two_levels {c d low_volts high_volts} {
+    global h_low h_high
+    set result {}
+    foreach volts [list $low_volts $high_volts] {
+        set first  [list $volts 0.0]
+        set second [list 0.0 [expr {0.9 * $volts}]]
+        lassign [intermodulation $c $first $second $h_low $h_high $d] low high
+        lappend result [fit::normalized_product $first $second $low $high $h_low $h_high]
+    }
+    return $result
+}
+
+proc coefficients {pair} {
+    lmap value $pair {format %.4g $value}
+}
+
+test cubic-quintic-known {a compressive cubic and quintic of one sign come back} -body {
+    lassign [two_levels -12.0 -800.0 0.0025 0.025] lower upper
+    coefficients [fit::cubic_quintic $lower $upper -1]
+} -result {-12 -800}
+
+test cubic-quintic-opposite {a quintic against the cubic comes back with its sign} -body {
+    lassign [two_levels -12.0 300.0 0.0025 0.025] lower upper
+    coefficients [fit::cubic_quintic $lower $upper -1]
+} -result {-12 300}
+
+test cubic-quintic-expanding {an expanding cubic and quintic come back positive} -body {
+    lassign [two_levels 5.0 150.0 0.0025 0.025] lower upper
+    coefficients [fit::cubic_quintic $lower $upper 1]
+} -result {5 150}
+
+test cubic-quintic-cubic {a cubic alone gives no quintic} -body {
+    lassign [two_levels -12.0 0.0 0.0025 0.025] lower upper
+    lassign [fit::cubic_quintic $lower $upper -1] cubic quintic
+    list [format %.4g $cubic] [expr {abs($quintic) < 1e-9}]
+} -result {-12 1}
+
+test cubic-quintic-double {twice the products give twice both terms} -body {
+    lassign [two_levels -12.0 -800.0 0.0025 0.025] lower upper
+    set lower [list [expr {2 * [lindex $lower 0]}] [lindex $lower 1]]
+    set upper [list [expr {2 * [lindex $upper 0]}] [lindex $upper 1]]
+    coefficients [fit::cubic_quintic $lower $upper -1]
+} -result {-24 -1600}
+
+test cubic-quintic-order {the runs give the same terms in either order} -body {
+    lassign [two_levels -12.0 -800.0 0.0025 0.025] lower upper
+    list [coefficients [fit::cubic_quintic $lower $upper -1]] [coefficients [fit::cubic_quintic $upper $lower -1]]
+} -result {{-12 -800} {-12 -800}}
+
+test cubic-quintic-null {products that reach zero below the lower run hold no cubic} -body {
+    fit::cubic_quintic {1.0 1e-4} {5.0 2e-4} -1
+} -returnCodes error -match glob -result {*fall to zero*}
+
+test cubic-quintic-missing {a missing, garbled or repeated run or a bad sign fails} -body {
+    list [catch {fit::cubic_quintic {9.0} {9.5 2e-3} -1}] [catch {fit::cubic_quintic {9.0 abc} {9.5 2e-3} -1}] \
+         [catch {fit::cubic_quintic {0.0 1e-4} {9.5 2e-3} -1}] [catch {fit::cubic_quintic {9.0 2e-3} {9.5 2e-3} -1}] \
+         [catch {fit::cubic_quintic {9.0 1e-4} {9.5 2e-3} 0}]
+} -result {1 1 1 1 1}
 
 test worst-product {the larger of two unequal products, in either order} -body {
     list [fit::worst_product 1e-5 3e-5] [fit::worst_product 3e-5 1e-5]
@@ -197,8 +273,9 @@ test available-power {1 V at the pin behind a divider of one half is 10 dBm avai
 # ----------------------------------------------------------------------------
 
 # Samples of two equal cosines of amplitude a at f1 and f2 and of their
-# image through g (x + c x^3), every step seconds from start over length
-proc cubic_run {a c g f1 f2 start length step} {
+# image through g (x + c x^3 + d x^5), every step seconds from start over
+# length
+proc cubic_run {a c g f1 f2 start length step {d 0.0}} {
     set times {}
     set inputs {}
     set outputs {}
@@ -208,7 +285,7 @@ proc cubic_run {a c g f1 f2 start length step} {
         set x [expr {$a * cos(2 * $fit::pi * $f1 * $t + 0.3) + $a * cos(2 * $fit::pi * $f2 * $t - 1.1)}]
         lappend times $t
         lappend inputs $x
-        lappend outputs [expr {$g * ($x + $c * $x * $x * $x)}]
+        lappend outputs [expr {$g * ($x + $c * $x ** 3 + $d * $x ** 5)}]
     }
     return [list $times $inputs $outputs]
 }
@@ -237,7 +314,9 @@ test sampled-window {samples spanning the window give its ends, short ones fail}
 test two-tone-known {a known cubic gives its size and its intercept} -body {
     lassign [cubic_run 0.01 -4.0 0.05 490e6 500e6 300e-9 100e-9 5e-12] times inputs outputs
     set products [fit::two_tone $times $inputs $outputs 490e6 500e6 300e-9 400e-9]
-    set size [dict with products {fit::cubic_size $v1 $v2 $lower $upper {0.05 0.0} {0.05 0.0}}]
+    set size [dict with products {
+        expr {[lindex [fit::normalized_product $v1 $v2 $lower $upper {0.05 0.0} {0.05 0.0}] 0] / 0.75}
+    }]
     set compressive [dict with products {fit::compressive $v1 $v2 $y1 $y2 {0.05 0.0} {0.05 0.0}}]
     # sqrt(4 / (3 * 4)) V into 50 ohm, -0.792 dBm, less 9/4 c a^2 of compression
     set expected [expr {10 * log10(4.0 / 12 * (1 - 9e-4) / 400 / 1e-3)}]
@@ -247,7 +326,8 @@ test two-tone-known {a known cubic gives its size and its intercept} -body {
 test two-tone-sign {an expanding cubic reads as expanding, with the same size} -body {
     lassign [cubic_run 0.01 4.0 0.05 490e6 500e6 300e-9 100e-9 5e-12] times inputs outputs
     set products [fit::two_tone $times $inputs $outputs 490e6 500e6 300e-9 400e-9]
-    list [format %.4f [dict with products {fit::cubic_size $v1 $v2 $lower $upper {0.05 0.0} {0.05 0.0}}]] \
+    set normalized [dict with products {fit::normalized_product $v1 $v2 $lower $upper {0.05 0.0} {0.05 0.0}}]
+    list [format %.4f [expr {[lindex $normalized 0] / 0.75}]] \
          [dict with products {fit::compressive $v1 $v2 $y1 $y2 {0.05 0.0} {0.05 0.0}}]
 } -result {4.0000 0}
 
@@ -258,6 +338,17 @@ test two-tone-double {twice the cubic lowers the intercept by 3.01 dB} -body {
     set two [fit::two_tone_dbm 0.01 [fit::two_tone $times $inputs $outputs 490e6 500e6 300e-9 400e-9]]
     format %.2f [expr {$one - $two}]
 } -result 3.01
+
+test two-tone-quintic {runs at two levels give back a known cubic and quintic} -body {
+    set runs {}
+    foreach a {0.005 0.05} {
+        lassign [cubic_run $a -4.0 0.05 490e6 500e6 300e-9 100e-9 5e-12 -300.0] times inputs outputs
+        set products [fit::two_tone $times $inputs $outputs 490e6 500e6 300e-9 400e-9]
+        lappend runs [dict with products {fit::normalized_product $v1 $v2 $lower $upper {0.05 0.0} {0.05 0.0}}]
+        set compressive [dict with products {fit::compressive $v1 $v2 $y1 $y2 {0.05 0.0} {0.05 0.0}}]
+    }
+    coefficients [fit::cubic_quintic {*}$runs [expr {$compressive ? -1 : 1}]]
+} -result {-4 -300}
 
 test two-tone-outside {a window beyond the samples fails} -body {
     lassign [cubic_run 0.01 -4.0 0.05 490e6 500e6 300e-9 50e-9 5e-12] times inputs outputs
@@ -285,6 +376,38 @@ test growth-double {one product off by a factor of 2 is refused, at either level
     list [catch {fit::third_order_growth $a [expr {2 * $third_a}] $b $third_b 0.2}] \
          [catch {fit::third_order_growth $a $third_a $b [expr {2 * $third_b}] 0.2}]
 } -result {1 1}
+
+# Products growing by the given dB per 10 dB from 5 to 28.1 mV per tone
+proc grown {per_10_db} {
+    set a 0.005
+    set b 0.0281171
+    set third_a 1e-8
+    set third_b [expr {$third_a * pow($b / $a, $per_10_db / 10.0)}]
+    return [list $a $third_a $b $third_b]
+}
+
+test growth-range {growth inside 30 +/- 1 dB per 10 dB passes, in either level order} -body {
+    lassign [grown 30.8] a third_a b third_b
+    set up [fit::third_order_growth $a $third_a $b $third_b 0.1]
+    lassign [grown 29.2] a third_a b third_b
+    set down [fit::third_order_growth $b $third_b $a $third_a 0.1]
+    list [format %.2f [expr {10 * $up}]] [format %.2f [expr {10 * $down}]]
+} -result {30.80 29.20}
+
+test growth-outside {growth of 31.2 or 28.8 dB per 10 dB fails, in either level order} -body {
+    set result {}
+    foreach per_10_db {31.2 28.8} {
+        lassign [grown $per_10_db] a third_a b third_b
+        lappend result [catch {fit::third_order_growth $a $third_a $b $third_b 0.1}] \
+                       [catch {fit::third_order_growth $b $third_b $a $third_a 0.1}]
+    }
+    set result
+} -result {1 1 1 1}
+
+test growth-quintic {products with a quintic that adds 2 dB at 28.1 mV fail} -body {
+    lassign [grown 30.0] a third_a b third_b
+    fit::third_order_growth $a $third_a $b [expr {$third_b * pow(10, 2.0 / 20)}] 0.1
+} -returnCodes error -match glob -result {*3.13 dB per dB*}
 
 test growth-missing {a missing, garbled or repeated level fails} -body {
     list [catch {fit::third_order_growth 0.0158 0.0 0.05 1e-5 0.2}] \

@@ -42,8 +42,9 @@ test table-values {gains in mS and the wake constant in ns, each corner in its c
     exec tclsh $tool $path [corners 8.0e-02]
     set text [read_sheet $path]
     list [string match {*"gain_p", "mS", "40", "40", "80"*} $text] \
-         [string match {*"wake_tau", "ns", "50", "50", "50"*} $text] [string match "*old*" $text]
-} -result {1 1 0}
+         [string match {*"wake_tau", "ns", "50", "50", "50"*} $text] \
+         [string match {*"quintic", "1/V^4", "-100", "-100", "-100"*} $text] [string match "*old*" $text]
+} -result {1 1 1 0}
 
 test table-missing-corner {a missing corner file fails} -body {
     set folder [corners 4.0e-02]
