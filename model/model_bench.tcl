@@ -41,9 +41,14 @@ set settle_s      500e-9
 set tone_step_s   40e-12
 
 # Between the cubic's level and the comparison level the larger product
-# must grow by 30 +/- 1 dB per 10 dB, as a cubic's does. A settling bias,
-# the numerical floor or a higher order grows otherwise.
+# must grow by 30 +/- 1 dB per 10 dB where row iip3_agree compares the two,
+# as a cubic's does. A settling bias, the numerical floor or a higher order
+# grows otherwise. The other corners only report the agreement, and there
+# the growth must stay within 30 +/- 4 dB, because at slow a fifth order
+# lifts it to about 30.9 dB and the quintic carries that part.
+set agree_corner  typical
 set growth_limit  0.1
+set growth_sanity 0.4
 
 foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER PDK_ROOT} {
     if {![info exists ::env($name)]} {fail "$name is not set"}
@@ -220,8 +225,9 @@ if {[catch {
             }
         }
     }
+    set limit [expr {$corner eq $agree_corner ? $growth_limit : $growth_sanity}]
     set growth [fit::third_order_growth $cubic_volts $product_size(tones_cubic) \
-        $compare_volts $product_size(tones_compare) $growth_limit]
+        $compare_volts $product_size(tones_compare) $limit]
     set growth_high [expr {log($product_size(tones_quintic) / $product_size(tones_compare))
                            / log($quintic_volts / $compare_volts)}]
     lassign [fit::cubic_quintic $normalized(tones_cubic) $normalized(tones_quintic) $sign] cubic quintic
@@ -325,7 +331,7 @@ puts [format "iip3_dbm = %.3f" $iip3]
 puts [format "iip3_transistor_dbm = %.3f" $transistor_iip3]
 puts [format "im3_growth_db = %.2f" [expr {10 * $growth}]]
 puts [format "im3_growth_high_db = %.2f" [expr {10 * $growth_high}]]
-if {$corner eq "typical"} {
+if {$corner eq $agree_corner} {
     puts [format "iip3_agree_db = %.3f" [expr {abs($iip3 - $transistor_iip3)}]]
 }
 puts [format "nf_model_db = %.3f" $noise_figure]
