@@ -27,7 +27,7 @@ XMP1_6         ngate      pgate      vdd        vdd  sg13_lv_pmos  w=4u    l=1u 
 XMP1_7         ngate      pgate      vdd        vdd  sg13_lv_pmos  w=4u    l=1u     ng=1  $ unit 7 of 9
 XMP1_8         ngate      pgate      vdd        vdd  sg13_lv_pmos  w=4u    l=1u     ng=1  $ unit 8 of 9
 XMP1_9         ngate      pgate      vdd        vdd  sg13_lv_pmos  w=4u    l=1u     ng=1  $ unit 9 of 9
-XMC1           ngate      casref     mid1       vss  sg13_lv_nmos  w=12u   l=0.13u  ng=4  $ same unit as M1, source lands near rfin level
+XMC1           ngate      casref     mid1       vss  sg13_lv_nmos  w=48u   l=0.13u  ng=16 $ four M1 units, low Vdsat for the window at fast
 XM1_1          mid1       ngate      vss        vss  sg13_lv_nmos  w=3u    l=0.13u  ng=1  $ gm device, one MN_CG finger a unit, 4 units
 XM1_2          mid1       ngate      vss        vss  sg13_lv_nmos  w=3u    l=0.13u  ng=1  $ unit 2 of 4
 XM1_3          mid1       ngate      vss        vss  sg13_lv_nmos  w=3u    l=0.13u  ng=1  $ unit 3 of 4
@@ -41,7 +41,7 @@ XMP2_6         pgate      pgate      vdd        vdd  sg13_lv_pmos  w=4u    l=1u 
 XMP2_7         pgate      pgate      vdd        vdd  sg13_lv_pmos  w=4u    l=1u     ng=1  $ unit 7 of 9
 XMP2_8         pgate      pgate      vdd        vdd  sg13_lv_pmos  w=4u    l=1u     ng=1  $ unit 8 of 9
 XMP2_9         pgate      pgate      vdd        vdd  sg13_lv_pmos  w=4u    l=1u     ng=1  $ unit 9 of 9
-XMC2           pgate      casref     mid2       vss  sg13_lv_nmos  w=48u   l=0.13u  ng=16 $ 4x XMC1, so Vgs drop tracks M1 to M2
+XMC2           pgate      casref     mid2       vss  sg13_lv_nmos  w=288u  l=0.13u  ng=96 $ 6x XMC1, M2 drain 10 mV above M1, I_ref as before
 XM2_1          mid2       ngate      degen      vss  sg13_lv_nmos  w=3u    l=0.13u  ng=1  $ K = 4, 16 units
 XM2_2          mid2       ngate      degen      vss  sg13_lv_nmos  w=3u    l=0.13u  ng=1  $ unit 2 of 16
 XM2_3          mid2       ngate      degen      vss  sg13_lv_nmos  w=3u    l=0.13u  ng=1  $ unit 3 of 16
@@ -64,21 +64,36 @@ XRDEG          degen      vss        vss             rppd          w=2u    l=10.
 * Reference cascode bias
 * ----------------------------------------------------------------------------
 
-* The reference's own cascodes sit on casref, a copy of the vb_cg branch fed
-* from vdd through a resistor, so that no second loop closes through them.
-* Fed from the reference through XMP4, the cascodes formed a loop around the
-* beta multiplier whose gmin path folded: at slow, 20 to 26 of 31 mismatch
-* runs found no operating point without ngspice's transient fallback, and
-* none needs it with casref. casref moves with vdd (35 to 60 uA over the
-* corners), which M1 and M2 see alike.
-XMPREF         casref_top en_b       vdd        vdd  sg13_lv_pmos  w=4u    l=0.13u  ng=1   $ enable switch, well under 1 kohm on
-XRREFC         casref_top casref     vss             rppd          w=1u    l=38u            $ 10 kohm, 46 uA at typical
-XMCREF         casref     casref     rfin_ref   vss  sg13_lv_nmos  w=12u   l=0.13u  ng=4   $ matches XMCG
-XRRREF         rfin_ref   vss        vss             rppd          w=1u    l=21u            $ matches XRRFIN
+* casref is a low-voltage cascode bias. Eight short devices in series act as
+* one diode of 2.4 um by 1.04 um, whose Vgs exceeds the cascodes' by about
+* a Vdsat, so mid1 follows M1's own Vdsat over process and temperature. At
+* fast M1 and XMC1 share only about 60 mV of headroom between them.
+*
+* The stack is fed with a copy of the level-shift resistor current, not
+* from pgate. A pgate leg puts casref inside the beta multiplier's loop, and
+* ngspice's gmin and source stepping then failed in 22 to 30 of 30 mismatch
+* samples at slow. The resistor current is |Vgs| of XMPSENSE over XRREF,
+* nearly full as soon as any reference current flows, and it does not
+* follow vdd. The copy is folded through two mirrors, because at slow
+* casref lies above shift_top.
+XRCS           vdd        shift_copy vss             rppd          w=1u    l=115u           $ matches XRREF
+XMPCS          fold       pass_gate  shift_copy vdd  sg13_lv_pmos  w=20u   l=0.5u   ng=4   $ matches XMPPASS, 7 to 13 uA
+XMFD           fold       fold       vss        vss  sg13_lv_nmos  w=8u    l=4u     ng=4   $ long L, the fold ratio holds over vdd
+XMFM           pcas       fold       vss        vss  sg13_lv_nmos  w=8u    l=4u     ng=4   $ matches XMFD
+XMFP           pcas       pcas       vdd        vdd  sg13_lv_pmos  w=16u   l=4u     ng=4   $ long L, wide for headroom at slow
+XMPCR          casref     pcas       vdd        vdd  sg13_lv_pmos  w=16u   l=4u     ng=4   $ matches XMFP
+XMCR1          casref     casref     cr1        vss  sg13_lv_nmos  w=2.4u  l=0.13u  ng=1   $ short L tracks XMC1's threshold
+XMCR2          cr1        casref     cr2        vss  sg13_lv_nmos  w=2.4u  l=0.13u  ng=1   $ unit 2 of 8
+XMCR3          cr2        casref     cr3        vss  sg13_lv_nmos  w=2.4u  l=0.13u  ng=1   $ unit 3 of 8
+XMCR4          cr3        casref     cr4        vss  sg13_lv_nmos  w=2.4u  l=0.13u  ng=1   $ unit 4 of 8
+XMCR5          cr4        casref     cr5        vss  sg13_lv_nmos  w=2.4u  l=0.13u  ng=1   $ unit 5 of 8
+XMCR6          cr5        casref     cr6        vss  sg13_lv_nmos  w=2.4u  l=0.13u  ng=1   $ unit 6 of 8
+XMCR7          cr6        casref     cr7        vss  sg13_lv_nmos  w=2.4u  l=0.13u  ng=1   $ unit 7 of 8
+XMCR8          cr7        casref     vss        vss  sg13_lv_nmos  w=2.4u  l=0.13u  ng=1   $ unit 8 of 8
 
 * A mirrored copy of the vb_cg branch drives the start-up sense and the vb_n
-* replica's cascode, neither of which loads it. It is up only while the
-* reference runs. With these cascodes on vb_cg itself, the core's gate
+* replica's cascodes, neither of which loads it. It is up only while the
+* reference runs. With those cascodes on vb_cg itself, the core's gate
 * filters on that line sat inside the reference loop.
 XMP4           cascode    pgate      vdd        vdd  sg13_lv_pmos  w=36u   l=1u     ng=9   $ I_ref
 XMCCOPY        cascode    cascode    rfin_copy  vss  sg13_lv_nmos  w=12u   l=0.13u  ng=4   $ matches XMCG
@@ -88,12 +103,18 @@ XRRCOPY        rfin_copy  vss        vss             rppd          w=1u    l=21u
 * Start-up
 * ----------------------------------------------------------------------------
 
-* The sense device watches the cascode line, not the reference gate. From the
-* zero state the reference gate can float up while the cascodes are still
-* off, and a sense on the gate then reads that dead state as running.
+* The sense watches the cascode line and casref in series, not the reference
+* gate. From the zero state the reference gate can float up while the
+* cascodes are still off, and a sense on the gate then reads that dead state
+* as running. casref only comes up once the level-shift loop runs, so
+* XSTART_CAS lifts it while start is high. Without these two, ngate ran up
+* to vdd for a few nanoseconds after start fell, and wake-up at slow took
+* 850 ns instead of 760 ns.
 XSTART_PULLUP  start      en_b       vdd        vdd  sg13_lv_pmos  w=0.15u l=5u     ng=1   $ weak, about 1 uA while running
-XSTART_SENSE   start      cascode    vss        vss  sg13_lv_nmos  w=2u    l=0.13u  ng=1   $ overrides the pull-up once the cascode line is up
+XSTART_SENSE   start      cascode    sense_mid  vss  sg13_lv_nmos  w=2u    l=0.13u  ng=1   $ overrides the pull-up once both lines are up
 XSTART_INJECT  pgate      start      vss        vss  sg13_lv_nmos  w=1u    l=0.5u   ng=1   $ pulls the PMOS gates down
+XSTART_CAS     vdd        start      casref     vss  sg13_lv_nmos  w=1u    l=0.5u   ng=1   $ follower, casref to about 0.5 V, off while running
+XSTART_SENSEC  sense_mid  casref     vss        vss  sg13_lv_nmos  w=2u    l=0.13u  ng=1   $ matches XSTART_SENSE
 XSTART_CLEAR   start      en_b       vss        vss  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1   $ holds start low in power-down
 
 * ----------------------------------------------------------------------------
@@ -119,15 +140,25 @@ XRRFIN         rfin_rep   vss        vss             rppd          w=1u    l=21u
 * cascode gates sit on the cascode line, which settles with the reference,
 * because on vb_cg they stayed off while vb_cg charged the core's gate
 * filters, and vb_n overshot.
-XMP5           vb_n       pgate      vdd        vdd  sg13_lv_pmos  w=360u  l=1u     ng=90  $ 10 I_ref
-XMCSC1         vb_n       cascode    mid_n      vss  sg13_lv_nmos  w=12u   l=0.13u  ng=1   $ MN1C fingers, 12 um, at its density
-XMCSC2         vb_n       cascode    mid_n      vss  sg13_lv_nmos  w=12u   l=0.13u  ng=1   $ unit 2 of 8
-XMCSC3         vb_n       cascode    mid_n      vss  sg13_lv_nmos  w=12u   l=0.13u  ng=1   $ unit 3 of 8
-XMCSC4         vb_n       cascode    mid_n      vss  sg13_lv_nmos  w=12u   l=0.13u  ng=1   $ unit 4 of 8
-XMCSC5         vb_n       cascode    mid_n      vss  sg13_lv_nmos  w=12u   l=0.13u  ng=1   $ unit 5 of 8
-XMCSC6         vb_n       cascode    mid_n      vss  sg13_lv_nmos  w=12u   l=0.13u  ng=1   $ unit 6 of 8
-XMCSC7         vb_n       cascode    mid_n      vss  sg13_lv_nmos  w=12u   l=0.13u  ng=1   $ unit 7 of 8
-XMCSC8         vb_n       cascode    mid_n      vss  sg13_lv_nmos  w=12u   l=0.13u  ng=1   $ unit 8 of 8
+*
+* The cascodes' drains sit on vb_top, which XMAUX's current in XRLIFT holds
+* 0.13 to 0.18 V above vb_n. At fast vb_n lies below n1d plus the cascode's
+* Vdsat. With the drains on vb_n the cascodes were in triode there, and a
+* cascode gate low enough to saturate them puts the replica about 100 mV
+* below MN1's Vds, which raised MN1's current at fast by 10 percent.
+* XCLIFT bypasses XRLIFT, so that the replica loop keeps one dominant pole.
+XMP5           vb_top     pgate      vdd        vdd  sg13_lv_pmos  w=376u  l=1u     ng=94  $ 94/9 I_ref, MN1 keeps its current at typical and slow
+XRLIFT         vb_top     vb_n       vss             rppd          w=1u    l=70u            $ 18 kohm
+XCLIFT         vb_top     vb_n            cap_cmim      w=25.8u l=25.8u                   $ 1 pF
+XMAUX          vb_n       vb_n       vss        vss  sg13_lv_nmos  w=2u    l=0.13u  ng=1   $ 6.5 to 11 uA, 2 percent of the replica
+XMCSC1         vb_top     cascode    mid_n      vss  sg13_lv_nmos  w=12u   l=0.13u  ng=1   $ MN1C fingers, 12 um, at its density
+XMCSC2         vb_top     cascode    mid_n      vss  sg13_lv_nmos  w=12u   l=0.13u  ng=1   $ unit 2 of 8
+XMCSC3         vb_top     cascode    mid_n      vss  sg13_lv_nmos  w=12u   l=0.13u  ng=1   $ unit 3 of 8
+XMCSC4         vb_top     cascode    mid_n      vss  sg13_lv_nmos  w=12u   l=0.13u  ng=1   $ unit 4 of 8
+XMCSC5         vb_top     cascode    mid_n      vss  sg13_lv_nmos  w=12u   l=0.13u  ng=1   $ unit 5 of 8
+XMCSC6         vb_top     cascode    mid_n      vss  sg13_lv_nmos  w=12u   l=0.13u  ng=1   $ unit 6 of 8
+XMCSC7         vb_top     cascode    mid_n      vss  sg13_lv_nmos  w=12u   l=0.13u  ng=1   $ unit 7 of 8
+XMCSC8         vb_top     cascode    mid_n      vss  sg13_lv_nmos  w=12u   l=0.13u  ng=1   $ unit 8 of 8
 XMCS1          mid_n      vb_n       vss        vss  sg13_lv_nmos  w=12u   l=0.13u  ng=2   $ MN1 fingers, 6 um, at the MN1 Vds
 XMCS2          mid_n      vb_n       vss        vss  sg13_lv_nmos  w=12u   l=0.13u  ng=2   $ unit 2 of 8
 XMCS3          mid_n      vb_n       vss        vss  sg13_lv_nmos  w=12u   l=0.13u  ng=2   $ unit 3 of 8

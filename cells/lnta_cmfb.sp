@@ -42,10 +42,15 @@ XMPD2P  presetd presetx vdd     vdd  sg13_lv_pmos  w=1u    l=1u     ng=1    $ lo
 * ----------------------------------------------------------------------------
 
 * Self-biased low-voltage cascode. The reference diode XMBD and the replica
-* sinks all run at about 0.19 V drain voltage, so the sink current does not
+* sinks all run at about 0.2 V drain voltage, so the sink current does not
 * follow the replica gate voltage across corners. The ibias pin sits near
-* 0.69 V (0.81 V at slow).
-XRBC    ibias   ibg     vss  rppd      w=0.5u  l=75u                        $ 38 kohm, 0.38 V drop
+* 0.75 V.
+*
+* Part of the drop is rhigh, whose value rises by about 45 percent at slow
+* and falls by 35 percent at fast. With rppd alone XMBD kept 2 mV at slow,
+* and a longer rppd took XMP6's headroom at ff and 1.08 V.
+XRBC    ibias   ibh     vss  rppd      w=0.5u  l=50u                        $ 25 kohm
+XRBCH   ibh     ibg     vss  rhigh     w=0.5u  l=6u                         $ 20 kohm, 28 kohm at slow
 XMBC    ibg     ibias   ibm     vss  sg13_lv_nmos  w=4u    l=0.13u  ng=2    $ same density as sink cascodes
 XMBD    ibm     ibg     vss     vss  sg13_lv_nmos  w=10u   l=1u     ng=5    $ 10 uA in 2 um fingers
 XMBOFF  ibias   enb     vss     vss  sg13_lv_nmos  w=1u    l=0.13u  ng=1    $ power-down clamp
@@ -81,10 +86,12 @@ XMNLB   lbn     lbn     vdd     vdd  sg13_lv_pmos  w=20u   l=1u     ng=2    $ lo
 XMNOA   vcmfb_n lan     vdd     vdd  sg13_lv_pmos  w=10u   l=1u     ng=1    $ half the side current
 XMNOB   mgn     lbn     vdd     vdd  sg13_lv_pmos  w=10u   l=1u     ng=1    $ half the side current
 
+* The mirrors' bottom devices are 2 um long. At 8 um their Vdsat when hot
+* left XMNC2 48 mV into triode at ss, 1.08 V and 105 C.
 XMNC1   mgn     mgn     msn1    vss  sg13_lv_nmos  w=48u   l=0.5u   ng=6    $ wide, low Vgs cascode
-XMNM1   msn1    mgn     vss     vss  sg13_lv_nmos  w=1u    l=8u     ng=1    $ narrow and long, high Vgs
+XMNM1   msn1    mgn     vss     vss  sg13_lv_nmos  w=1u    l=2u     ng=1    $ one 1 um finger, high Vgs, low Vdsat hot
 XMNC2   vcmfb_n mgn     msn2    vss  sg13_lv_nmos  w=48u   l=0.5u   ng=6    $ wide, low Vgs cascode
-XMNM2   msn2    mgn     vss     vss  sg13_lv_nmos  w=1u    l=8u     ng=1    $ narrow and long, high Vgs
+XMNM2   msn2    mgn     vss     vss  sg13_lv_nmos  w=1u    l=2u     ng=1    $ one 1 um finger, high Vgs, low Vdsat hot
 
 XCCN    vdd     vcmfb_n      cap_cmim  w=31.6u l=31.6u                      $ 1.5 pF plus C_c sets UGF
 XMNUP   vcmfb_n en      vdd     vdd  sg13_lv_pmos  w=2u    l=0.13u  ng=1    $ power-down pull-up
@@ -116,9 +123,9 @@ XMPOA   vcmfb_p lap     vdd     vdd  sg13_lv_pmos  w=10u   l=1u     ng=1    $ ha
 XMPOB   mgp     lbp     vdd     vdd  sg13_lv_pmos  w=10u   l=1u     ng=1    $ half the side current
 
 XMPC1   mgp     mgp     msp1    vss  sg13_lv_nmos  w=48u   l=0.5u   ng=6    $ wide, low Vgs cascode
-XMPM1   msp1    mgp     vss     vss  sg13_lv_nmos  w=1u    l=8u     ng=1    $ narrow and long, high Vgs
+XMPM1   msp1    mgp     vss     vss  sg13_lv_nmos  w=1u    l=2u     ng=1    $ one 1 um finger, high Vgs, low Vdsat hot
 XMPC2   vcmfb_p mgp     msp2    vss  sg13_lv_nmos  w=48u   l=0.5u   ng=6    $ wide, low Vgs cascode
-XMPM2   msp2    mgp     vss     vss  sg13_lv_nmos  w=1u    l=8u     ng=1    $ narrow and long, high Vgs
+XMPM2   msp2    mgp     vss     vss  sg13_lv_nmos  w=1u    l=2u     ng=1    $ one 1 um finger, high Vgs, low Vdsat hot
 
 XCCP    vdd     vcmfb_p      cap_cmim  w=25.8u l=25.8u                      $ 1 pF plus C_t sets UGF
 XMPUP   vcmfb_p en      vdd     vdd  sg13_lv_pmos  w=2u    l=0.13u  ng=1    $ power-down pull-up
@@ -128,17 +135,18 @@ XMPUP   vcmfb_p en      vdd     vdd  sg13_lv_pmos  w=2u    l=0.13u  ng=1    $ po
 * ----------------------------------------------------------------------------
 
 * Replica fingers match the core devices (6 um at L 0.13 for MP1, 10 um
-* at L 0.3 for MP_T). The sink widths are trimmed so that the replica gate
-* lies within 10 mV of the settled vcmfb at every corner. The replica runs
-* at a larger Vsd than MP1 at slow and a smaller one at fast, which tilts
-* the n side from +9 mV at slow to -7 mV at fast.
+* at L 0.3 for MP_T). The sink widths were trimmed so that the replica
+* gate lies within 10 mV of the settled vcmfb at every corner, before
+* MP_T went to 0.2 um, which moved the settled vcmfb_p by -17 to +2 mV.
+* The replica runs at a larger Vsd than MP1 at slow and a smaller one at
+* fast, which tilts the n side from +9 mV at slow to -7 mV at fast.
 XMRN    rpn     rpn     vdd     vdd  sg13_lv_pmos  w=6u    l=0.13u  ng=1    $ 1 of 32 MP1 fingers
 XMRNS   rpn     gcas    rsn     vss  sg13_lv_nmos  w=32u   l=0.13u  ng=16   $ XMBC density
 XMRNM   rsn     ibg     vss     vss  sg13_lv_nmos  w=80u   l=1u     ng=40   $ 80 uA, MP1 finger current
 XMGNN   vcmfb_n preset  rpn     vss  sg13_lv_nmos  w=10u   l=0.13u  ng=2    $ about 1 kohm on
 XMGNP   vcmfb_n presetb rpn     vdd  sg13_lv_pmos  w=10u   l=0.13u  ng=2    $ same W, charge cancels
 
-XMRP    rpp     rpp     vdd     vdd  sg13_lv_pmos  w=20u   l=0.3u   ng=2    $ 2 of 88 MP_T fingers, fast on C_T
+XMRP    rpp     rpp     vdd     vdd  sg13_lv_pmos  w=20u   l=0.3u   ng=2    $ 2 MP_T fingers, fast on C_T
 XMRPS   rpp     gcas    rsp     vss  sg13_lv_nmos  w=28u   l=0.13u  ng=14   $ XMBC density
 XMRPM   rsp     ibg     vss     vss  sg13_lv_nmos  w=72u   l=1u     ng=36   $ 72 uA, MP_T finger current
 XMGPN   vcmfb_p preset  rpp     vss  sg13_lv_nmos  w=10u   l=0.13u  ng=2    $ about 1 kohm on

@@ -92,6 +92,9 @@ let bias_mcs1_mv    = 1000 * @n.xdut.xbias.xmcs1.nsg13_lv_nmos[vsat]
 let bias_mcsc1_mv   = 1000 * @n.xdut.xbias.xmcsc1.nsg13_lv_nmos[vsat]
 let bias_pass_mv    = 1000 * @n.xdut.xbias.xmppass.nsg13_lv_pmos[vsat]
 let bias_ptat_mv    = 1000 * @n.xdut.xbias.xmpptat.nsg13_lv_pmos[vsat]
+let bias_cs_mv      = 1000 * @n.xdut.xbias.xmpcs.nsg13_lv_pmos[vsat]
+let bias_fm_mv      = 1000 * @n.xdut.xbias.xmfm.nsg13_lv_nmos[vsat]
+let bias_cr_mv      = 1000 * @n.xdut.xbias.xmpcr.nsg13_lv_pmos[vsat]
 
 * Error amplifiers: bias diode, tails, output current sources and mirrors
 let amp_bd_mv       = 1000 * @n.xdut.xcmfb.xmbd.nsg13_lv_nmos[vsat]
@@ -104,7 +107,7 @@ let amp_p_out_mv    = 1000 * @n.xdut.xcmfb.xmpoa.nsg13_lv_pmos[vsat]
 let amp_p_casc_mv   = 1000 * @n.xdut.xcmfb.xmpc2.nsg13_lv_nmos[vsat]
 let amp_p_mirror_mv = 1000 * @n.xdut.xcmfb.xmpm2.nsg13_lv_nmos[vsat]
 
-let bias = vector(22)
+let bias = vector(25)
 let bias[0]  = bias_m1_mv
 let bias[1]  = bias_m2_mv
 let bias[2]  = bias_mc1_mv
@@ -127,7 +130,10 @@ let bias[18] = amp_p_tail_mv
 let bias[19] = amp_p_out_mv
 let bias[20] = amp_p_casc_mv
 let bias[21] = amp_p_mirror_mv
+let bias[22] = bias_cs_mv
+let bias[23] = bias_fm_mv
+let bias[24] = bias_cr_mv
 let bias_margin_mv = vecmin(bias)
-print bias_m1_mv bias_m2_mv bias_mc1_mv bias_mc2_mv bias_mp1_mv bias_mp3_mv bias_mp4_mv bias_mp5_mv bias_mp6_mv bias_mcs1_mv bias_mcsc1_mv bias_pass_mv bias_ptat_mv
+print bias_m1_mv bias_m2_mv bias_mc1_mv bias_mc2_mv bias_mp1_mv bias_mp3_mv bias_mp4_mv bias_mp5_mv bias_mp6_mv bias_mcs1_mv bias_mcsc1_mv bias_pass_mv bias_ptat_mv bias_cs_mv bias_fm_mv bias_cr_mv
 print amp_bd_mv amp_n_tail_mv amp_n_out_mv amp_n_casc_mv amp_n_mirror_mv amp_p_tail_mv amp_p_out_mv amp_p_casc_mv amp_p_mirror_mv bias_margin_mv
 .endc

@@ -26,6 +26,9 @@ XMP5     dp    gp  vdd  vdd  sg13_lv_pmos  w=288u l=1u     ng=72
 XMP6     dp    gp  vdd  vdd  sg13_lv_pmos  w=8u   l=1u     ng=2
 XMPPASS  dp    gp  vdd  vdd  sg13_lv_pmos  w=20u  l=0.5u   ng=4
 XMPPTAT  dp    gp  vdd  vdd  sg13_lv_pmos  w=3u   l=1u     ng=1
+XMPCS    dp    gp  vdd  vdd  sg13_lv_pmos  w=20u  l=0.5u   ng=4
+XMFM     dn    gn  vss  vss  sg13_lv_nmos  w=8u   l=4u     ng=4
+XMPCR    dp    gp  vdd  vdd  sg13_lv_pmos  w=16u  l=4u     ng=4
 .ends lnta_bias
 
 .subckt lnta_cmfb vdd vss
