@@ -211,6 +211,16 @@ XOFF_VBN       vb_n       en_b       vss        vss  sg13_lv_nmos  w=1u    l=0.1
 XOFF_VBCG      vb_cg      en_b       vss        vss  sg13_lv_nmos  w=1u    l=0.13u  ng=1
 XOFF_CASCODE   cascode    en_b       vss        vss  sg13_lv_nmos  w=1u    l=0.13u  ng=1
 XOFF_CASREF    casref     en_b       vss        vss  sg13_lv_nmos  w=1u    l=0.13u  ng=1
+* The casref stack's inner nodes lie between off devices in power-down.
+* Left to leakage, they made the power-down operating point at slow fail
+* gmin and source stepping.
+XOFF_CR1       cr1        en_b       vss        vss  sg13_lv_nmos  w=1u    l=0.13u  ng=1
+XOFF_CR2       cr2        en_b       vss        vss  sg13_lv_nmos  w=1u    l=0.13u  ng=1
+XOFF_CR3       cr3        en_b       vss        vss  sg13_lv_nmos  w=1u    l=0.13u  ng=1
+XOFF_CR4       cr4        en_b       vss        vss  sg13_lv_nmos  w=1u    l=0.13u  ng=1
+XOFF_CR5       cr5        en_b       vss        vss  sg13_lv_nmos  w=1u    l=0.13u  ng=1
+XOFF_CR6       cr6        en_b       vss        vss  sg13_lv_nmos  w=1u    l=0.13u  ng=1
+XOFF_CR7       cr7        en_b       vss        vss  sg13_lv_nmos  w=1u    l=0.13u  ng=1
 XOFF_PASS      pass_gate  en         vdd        vdd  sg13_lv_pmos  w=1u    l=0.13u  ng=1
 
 * ----------------------------------------------------------------------------
