@@ -109,7 +109,7 @@ XRRCOPY        rfin_copy  vss        vss             rppd          w=1u    l=21u
 * as running. casref only comes up once the level-shift loop runs, so
 * XSTART_CAS lifts it while start is high. Without these two, ngate ran up
 * to vdd for a few nanoseconds after start fell, and wake-up at slow took
-* 850 ns instead of 760 ns.
+* 850 ns.
 XSTART_PULLUP  start      en_b       vdd        vdd  sg13_lv_pmos  w=0.15u l=5u     ng=1   $ weak, about 1 uA while running
 XSTART_SENSE   start      cascode    sense_mid  vss  sg13_lv_nmos  w=2u    l=0.13u  ng=1   $ overrides the pull-up once both lines are up
 XSTART_INJECT  pgate      start      vss        vss  sg13_lv_nmos  w=1u    l=0.5u   ng=1   $ pulls the PMOS gates down

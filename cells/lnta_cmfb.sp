@@ -86,7 +86,7 @@ XMNLB   lbn     lbn     vdd     vdd  sg13_lv_pmos  w=20u   l=1u     ng=2    $ lo
 XMNOA   vcmfb_n lan     vdd     vdd  sg13_lv_pmos  w=10u   l=1u     ng=1    $ half the side current
 XMNOB   mgn     lbn     vdd     vdd  sg13_lv_pmos  w=10u   l=1u     ng=1    $ half the side current
 
-* The mirrors' bottom devices are 2 um long. At 8 um their Vdsat when hot
+* The mirror's bottom devices are 2 um long. At 8 um their Vdsat when hot
 * left XMNC2 48 mV into triode at ss, 1.08 V and 105 C.
 XMNC1   mgn     mgn     msn1    vss  sg13_lv_nmos  w=48u   l=0.5u   ng=6    $ wide, low Vgs cascode
 XMNM1   msn1    mgn     vss     vss  sg13_lv_nmos  w=1u    l=2u     ng=1    $ one 1 um finger, high Vgs, low Vdsat hot
@@ -123,9 +123,9 @@ XMPOA   vcmfb_p lap     vdd     vdd  sg13_lv_pmos  w=10u   l=1u     ng=1    $ ha
 XMPOB   mgp     lbp     vdd     vdd  sg13_lv_pmos  w=10u   l=1u     ng=1    $ half the side current
 
 XMPC1   mgp     mgp     msp1    vss  sg13_lv_nmos  w=48u   l=0.5u   ng=6    $ wide, low Vgs cascode
-XMPM1   msp1    mgp     vss     vss  sg13_lv_nmos  w=1u    l=2u     ng=1    $ one 1 um finger, high Vgs, low Vdsat hot
+XMPM1   msp1    mgp     vss     vss  sg13_lv_nmos  w=1u    l=8u     ng=1    $ narrow and long, high Vgs
 XMPC2   vcmfb_p mgp     msp2    vss  sg13_lv_nmos  w=48u   l=0.5u   ng=6    $ wide, low Vgs cascode
-XMPM2   msp2    mgp     vss     vss  sg13_lv_nmos  w=1u    l=2u     ng=1    $ one 1 um finger, high Vgs, low Vdsat hot
+XMPM2   msp2    mgp     vss     vss  sg13_lv_nmos  w=1u    l=8u     ng=1    $ narrow and long, high Vgs
 
 XCCP    vdd     vcmfb_p      cap_cmim  w=25.8u l=25.8u                      $ 1 pF plus C_t sets UGF
 XMPUP   vcmfb_p en      vdd     vdd  sg13_lv_pmos  w=2u    l=0.13u  ng=1    $ power-down pull-up
