@@ -732,8 +732,8 @@ mixer's switches, had no DC path in the operating point. Phase 0 now starts
 high and every phase is 30 ps earlier, which keeps their overlap as it was;
 the operating point of that run then converges by gmin stepping.
 
-12.7 The reference's cascode XMC1 in triode at fast (open)
-----------------------------------------------------------
+12.7 The reference's cascode XMC1 in triode at fast (closed in 20.1)
+--------------------------------------------------------------------
 
 A check of the bias devices' margins after 12.2 (schematic operating points
 with PSP's Vds - Vdsat, at the locked corners and the four supply and
@@ -956,8 +956,8 @@ cascodes from 8 to 48 um wide. The bottom devices now read 40, 7 and
 76 mV, and the loop margins fell by 3 to 4 degrees (cmfb bench: 64.9,
 67.8 and 62.3 degrees at typical, slow and fast).
 
-15.2 Reference and replica cascodes at fast
--------------------------------------------
+15.2 Reference and replica cascodes at fast (closed in 20.1 and 20.2)
+---------------------------------------------------------------------
 
 At fast the reference's cascode XMC1 reads -63 mV and the vb_n replica's
 cascode XMCSC1 -94 mV (op bench, schematic blocks, no mismatch). Both
@@ -976,8 +976,8 @@ at about 0.19 V of drain voltage by design (note 2.7) and keeps 2.2 mV
 nominal, reaches -35 mV (op bench of the sign-off run of 0b0f98e, 30
 samples).
 
-15.3 Amplifier N's output cascode at ss, 1.08 V, 105 C
--------------------------------------------------------
+15.3 Amplifier N's output cascode at ss, 1.08 V, 105 C (closed in 20.3)
+-----------------------------------------------------------------------
 
 With mismatch at ss, 1.08 V and 105 C (``signoff sim signoff/jiant.toml op
 --corner slow --at temp=105 --samples 30``, commit 0b0f98e) amplifier N's
@@ -1543,3 +1543,284 @@ match fails, so the fault's build could not make the netlist, and signoff
 counts a build that fails as no catch. The fault now builds the layout and
 runs ``make merged`` as its command, which must refuse the layout with
 signoff's message that it does not match the schematic.
+
+19. Balance over supply and temperature
+=======================================
+
+19.1 The phase followed the mixer's switches
+--------------------------------------------
+
+At the cold, high-supply crossings the phase imbalance missed the 10 degree
+row with mismatch (10.92 degrees at ff, 1.32 V, -40 C and 11.38 degrees at
+ss, 1.32 V, -40 C, worst of 30). The p side lagged at every corner and
+crossing, by 3.8 to 9.2 degrees at 1 GHz without mismatch, most at the cold,
+high-supply crossings and least at ss, 1.08 V, 105 C. With the outputs
+shorted to ground instead of the mixer, the p side lagged by 15.4 to 21.3
+degrees at 1 GHz, and the mixer's load took back 7.2 to 16.3 degrees of
+it (ac bench with the sense sources grounded, commit 358b256). The trim
+capacitor on outn_i makes outn_i's shunt capacitance larger than
+outp_i's, so its lag is the product of that difference and the load's
+resistance, which is mostly the switches' on-resistance. That resistance
+falls with the supply (the LO swings to vdd) and with temperature, while
+node x's pole follows the PMOS mirror, so the trim is short at 1.32 V and
+-40 C. Doubling the switches' width moved the phase at 1 GHz by 4 to 5
+degrees at every corner.
+
+Taking capacitance off outp_i instead of adding it to outn_i moves the
+phase as much and lowers the switches' noise share: 0.2 pF less on outp_i
+gave the same 1 GHz phase as 0.2 pF more trim, with the noise figure at
+ss, 1.08 V, 105 C 0.009 dB lower instead of 0.045 dB higher. MP_T's drain
+is most of outp_i's capacitance. At 0.2 um long and 1000 um wide it keeps
+its Vdsat within about 10 mV of the 0.3 um, 1320 um device, with a quarter
+less drain. XC_LS went from 6 to 3.1 pF, which halves its bottom plate on
+mbg and speeds node x (0.7 to 0.8 degree at 1 GHz), and Con from five to
+six units (50 pF), which centres the phase at 100 MHz.
+
+19.2 The gain at the hot crossings followed the reference current
+-----------------------------------------------------------------
+
+At ss, 1.08 V, 105 C the gain imbalance of each sample followed MP_T's
+margin: the samples with MP_T below -35 mV read 0.7 to 1.3 dB, those
+above zero 0.15 to 0.5 dB (ac and op benches, 30 samples each, same
+draws). MP_T's margin spread by 120 mV over the samples because rfin, node
+x and outp_i all moved with the reference current, whose degeneration
+voltage ranged from 56 to 75 mV. The beta multiplier holds only 65 mV
+across XRDEG, and each of its four devices drew one length error. Writing
+M1, M2 and their PMOS loads as 4, 16 and twice 9 unit instances took the
+reference current's spread from 7.8 to 4.4 percent (sigma) and rfin's from
+17.8 to 10.2 mV at ss, 1.08 V, 105 C. A four times wider reference, still
+drawn as single devices, changed nothing, which is how the length draws
+were found.
+
+19.3 Attempts
+-------------
+
+Each attempt below was first run as an edit of the merged netlist in a
+copy of a sign-off run folder, with 30 samples at the three corners and
+four crossings, and the noise bench at ss, 1.08 V, 105 C, ff, 1.08 V,
+105 C and fast.
+
+1. XC_TRIM 0.5 pF larger: 6.85 and 6.47 degrees at the cold crossings
+   without mismatch, but 4.796 dB at ss, 1.08 V, 105 C. Not kept.
+2. MP_T 1760 um at 0.3 um: MP_T 12 mV higher at ss, 1.08 V, 105 C, the
+   phase at the cold crossings 0.9 degree worse, 4.705 dB. Not kept.
+3. XR_LS 85 um for a larger level shift: MP_T 28 mV higher at ss, 1.08 V,
+   105 C and the gain imbalance there 0.28 dB without mismatch, but the
+   level-shift sink at 8 mV nominal at slow and the diode side at 19 mV
+   at fast, both below their mismatch spread. An I_ref share 50 percent
+   larger (XMPPTAT 4.5 um) left the diode side at 8 mV at fast. Not kept.
+4. A 5 ohm resistor between Con and outn: 6.0 and 5.5 degrees at the cold
+   crossings, but 4.736 dB, because the resistor's noise drives outn's
+   low impedance at 900 MHz. Not kept.
+5. The core change of 19.1 alone, drawn: both rows met at the cold
+   crossings (8.83 and 9.00 degrees) but the gain imbalance at ss, 1.08 V,
+   105 C read 1.32 dB (2 of 30 outside) and at ff, 1.08 V, 105 C 1.03 dB.
+6. The core change with the reference of 19.2, drawn (commit 5bfddca):
+   every corner and crossing met both rows (0.95 dB and 9.07 degrees at
+   the worst). Kept.
+
+19.4 The hot, low-supply crossing stays a yield question
+--------------------------------------------------------
+
+The bias change of section 20 adds devices to the bias and amplifier
+blocks, and the kit draws mismatch in netlist order, so every later device
+then draws other numbers. With those draws the gain imbalance at ss,
+1.08 V, 105 C reads 1.365 dB (sample 28, 7 of 30 outside; make crossed at
+commit 1ba6995). The same 30 decks run again with every seed moved by 100
+and by 200 read:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Circuit
+     - Seeds as signoff
+     - Seeds + 100
+     - Seeds + 200
+   * - Attempt 6 of 19.3 (commit 5bfddca)
+     - 0.936 dB, 0 out
+     - 1.312 dB, 1 out
+     - 1.216 dB, 3 out
+   * - With section 20 (commit 1ba6995)
+     - 1.365 dB, 7 out
+     - 1.291 dB, 3 out
+     - 1.690 dB, 2 out
+
+Neither circuit holds the row there for every set of draws. The spread
+still follows MP_T, whose margin is the last of the hot stack (MN_CG, MP_D
+and MP_T share about 100 mV above their Vdsat at ff, 1.08 V, 105 C). A
+larger amplifier P input pair (20 by 0.3 um) with MP_T at 1200 um read
+1.24, 1.16 and 1.31 dB over the three seed sets on the circuit with
+amplifier P's mirror at 2 um, and was not kept because it moves the cold
+phase back toward its limit. The crossing stays listed.
+
+19.5 Figures before and after
+-----------------------------
+
+The table gives the worst of the 30 samples of each imbalance row, the
+noise figure and S11 at each corner and crossing. Before is the circuit of
+commit 358b256 (the locked corners from the .ci/run of 0ed376e, the
+crossings from make crossed at ca2caba, both the same circuit), after is
+commit 1ba6995 (signoff run signoff/jiant.toml and make crossed). The core
+is its merged netlist, the other blocks schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Corner
+     - Gain imbalance (dB)
+     - Phase imbalance (deg)
+     - Noise figure (dB)
+     - S11 (dB)
+   * - typical
+     - 0.609 / 0.512
+     - 8.62 / 5.52
+     - 3.757 / 3.755
+     - -11.32 / -11.30
+   * - slow
+     - 0.763 / 0.950
+     - 7.33 / 3.11
+     - 3.464 / 3.458
+     - -11.61 / -11.58
+   * - fast
+     - 0.665 / 0.733
+     - 7.85 / 5.15
+     - 4.308 / 4.317
+     - -10.92 / -10.95
+   * - ss, 1.08 V, 105 C
+     - 1.300 / 1.365 (miss)
+     - 5.20 / 2.85
+     - 4.681 / 4.674 (miss)
+     - -11.29 / -11.25
+   * - ff, 1.08 V, 105 C
+     - 0.919 / 0.957
+     - 6.44 / 3.06
+     - 4.435 / 4.442
+     - -10.92 / -10.93
+   * - ff, 1.32 V, -40 C
+     - 1.000 / 0.743
+     - 10.92 / 8.34
+     - 3.114 / 3.112
+     - -11.14 / -11.16
+   * - ss, 1.32 V, -40 C
+     - 0.934 / 0.785
+     - 11.38 / 8.22
+     - 3.175 / 3.169
+     - -11.65 / -11.62
+   * - ss, bcs passives
+     - 0.737 / 0.633
+     - 8.54 / 4.40
+     - 3.372 / 3.370
+     - -11.55 / -11.55
+   * - ff, wcs passives
+     - 0.763 / 0.746
+     - 7.24 / 4.44
+     - 4.269 / 4.278
+     - -11.11 / -11.09
+
+The gain imbalance at slow rose, because the p side now gains at 1 GHz
+there, and it holds 0.05 dB of margin. The noise figure at fast and at
+ff, 1.08 V, 105 C rose by 0.007 to 0.009 dB.
+
+20. Bias cascodes
+=================
+
+20.1 casref as a low-voltage cascode bias
+-----------------------------------------
+
+casref, fed from vdd through 10 kohm, rose with the supply, and at fast
+the reference's cascode XMC1 read -63 mV and the vb_n replica's cascode
+XMCSC1 -98.9 mV worst of 30 (notes 12.7 and 15.2). casref now comes from
+eight 2.4 by 0.13 um devices in series, which act as one diode of 2.4 by
+1.04 um, so that it sits about a Vdsat above the cascodes' own Vgs and
+follows M1's Vdsat over process and temperature. The stack is fed with a
+copy of the level-shift resistor current (XRCS, XMPCS), which hardly
+depends on the reference and does not follow vdd, folded through an NMOS
+and a PMOS mirror of 4 um length because casref lies above shift_top at
+slow. XMC1 went to 48 um for a lower Vdsat, and XMC2 to 288 um so that
+M2's drain stays about 10 mV above M1's and the reference current stays
+within 1 percent of its value before. XSTART_SENSEC and XSTART_CAS let
+start fall only once casref is up, and lift casref while start is high.
+
+Three ways were tried first, each with the op bench and 30 samples at
+slow:
+
+1. The stack fed from a pgate leg: all 30 samples at slow needed the
+   transient fallback, as in note 12.2, while an ideal current source in
+   place of the leg needed none. A trickle from vdd in parallel helped
+   only at about half the stack current.
+2. The stack fed through rppd from vdd: casref moved 50 mV between 1.08
+   and 1.32 V at ff, the whole window that M1 and XMC1 share there.
+3. The level-shift copy straight into the stack: the copy device read
+   -157 mV at slow, because casref lies above shift_top at 1.08 V and
+   -40 C. Folding the copy fixed it, and 4 um mirrors hold the fold
+   within 16 percent over vdd where 1 um ran 45 percent high at fast.
+
+20.2 The vb_n replica's cascodes on a lifted line
+-------------------------------------------------
+
+At fast vb_n lies below n1d plus the cascode's Vdsat, so the replica's
+cascodes were in triode with their drains on vb_n. A lower cascode gate
+line put the replica 60 to 110 mV below MN1's Vds, which raised MN1's
+current at fast by 5 to 10 percent and moved the 1 GHz gain imbalance
+from -0.31 to -0.53 or -0.78 dB. The gate line stays, and the cascodes'
+drains sit on vb_top, which XMAUX's current (2 percent of the replica's)
+in XRLIFT holds 0.13 to 0.18 V above vb_n, bypassed by 1 pF so that the
+replica loop keeps one dominant pole. XMP5 went from 360 to 376 um to keep
+MN1's current at typical and slow. A lift current taken from an M1 copy on
+ngate pulled vb_n to 0.11 V while ngate overshot at start-up, and wake at
+slow took 850 ns.
+
+20.3 The amplifiers' bias diode and amplifier N's cascode
+---------------------------------------------------------
+
+XMBD, at about 0.2 V of drain voltage by design (note 2.7), kept 2.2 mV at
+slow. Part of XRBC is now rhigh (XRBCH), whose value rises by about 45
+percent at slow and falls by 35 percent at fast, which lifts XMBD's drain
+at slow without taking XMP6's headroom at ff, 1.08 V. A longer rppd alone
+gave XMBD 91 mV at slow but left XMP6 14 mV at ff, 1.08 V. Amplifier N's
+output cascode XMNC2 read -17 to -69 mV at ss, 1.08 V, 105 C (note 15.3).
+Its mirror's bottom devices went from 8 to 2 um long, one 1 um finger
+each, for a lower Vdsat when hot. Any 2 um wide version put XMNM2 into
+triode at slow, and shortening amplifier P's mirror as well cost MP_T
+another 1.3 mV at ss, 1.08 V, 105 C, so it keeps 8 um.
+
+20.4 Power-down operating point at slow
+---------------------------------------
+
+With the core of section 19 the wake bench's operating point at slow, in
+power-down, needed the transient fallback: the casref stack's inner nodes
+lie between off devices there. A clamp on each (XOFF_CR1 to XOFF_CR7)
+lets gmin stepping converge. A clamp on the start-up sense's middle node
+alone, or together with the stack's, did not. Every wake run at the three
+corners and four crossings then converged without the fallback.
+
+21. Model intercept
+===================
+
+Row iip3_agree missed by 1.08 dB, which looked like the fifth-order growth
+between 15.8 and 50 mV per tone. A ladder of two-tone runs 5 dB apart from
+2.81 to 88.9 mV per tone at each corner showed another cause. With steps
+of at most 80 ps the transient leaves a numerical floor 60 to 77 dB below
+the tones, which covered the products below about 30 mV at typical and
+fast, so the fitted cubic came partly from that floor. At 40 ps the floor
+lies about 110 dB below the tones, and 20 ps moves the products by less
+than 0.01 dB. The products then grow by 30 +/- 1 dB per 10 dB from 5 to
+28.1 mV at typical and faster above, so a cubic alone would end 17.5 dB
+below the compression point, and the model gained a quintic. The cubic and
+quintic come from the 5 and 50 mV runs, each product referred to the pin
+tones that a linear match would give, because the transistors' pin
+voltage rises by 0.3 to 0.6 dB at 50 mV while the model's match is
+linear. The row compares at 28.1 mV, which the fit does not use. A first
+cut referred the products to the transistors' own pin voltage: the row
+read 0.056 dB, but the quintic came out with the wrong sign, so it was
+dropped.
+
+The bench first held the growth from 5 to 28.1 mV to 30 +/- 1 dB per
+10 dB at every corner. At slow it read 30.78 dB on the circuit of commit
+358b256 and 30.94 dB after the change of section 19, within 0.06 dB of
+stopping the bench, because a fifth order shows there already. The
++/- 1 dB window now applies where the row compares (typical), and the
+other corners keep the +/- 4 dB window that tells a cubic from the floor
+or a settling bias.

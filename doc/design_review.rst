@@ -689,7 +689,10 @@ in a fresh clone, the ac and function benches ran again on a netlist of the
 same drawn core with its parallel fingers merged, and the function, wake,
 noise and ac benches ran at the six crossings, the ac bench with 30
 samples. The table gives each case, its fix and the run that covers it.
-The status column gives, unless it names another run, the figures of the
+Y3, Y4 and Y8 were worked on after the other cases. Their statuses give
+the figures of ``signoff run signoff/jiant.toml`` and ``make crossed`` at
+commit 1ba6995. For the other cases the status column gives, unless it
+names another run, the figures of the
 ``signoff run signoff/jiant.toml`` that ``.ci/run`` made in a fresh clone of
 commit 0ed376e, with the core simulated from its merged netlist, and of
 ``make crossed`` (doc/crossed_corners.txt) and ``make characteristics`` at
@@ -742,9 +745,14 @@ commit ca2caba, whose cells, layout and benches are the same.
        slow and amplifier N's output cascode at ss, 1.08 V, 105 C too.
      - A low-voltage cascode bias fed from the reference current.
      - Row bias_saturation; op at ss, 1.08 V, 105 C.
-     - Open, for the balance work that follows: row bias_saturation reads
-       -98.9 mV at fast (XMCSC1) and -46.9 mV at slow (XMBD), worst of 30,
-       and is listed in signoff/pending.
+     - Done: casref comes from a low-voltage cascode stack fed with a
+       copy of the level-shift current, the vb_n replica's cascodes sit on
+       a lifted line, and the amplifiers' bias and amplifier N's mirror
+       were resized (design notes 20). Row bias_saturation reads 23.8,
+       4.8 and 18.6 mV worst of 30 at typical, slow and fast, and no run
+       needs the transient fallback. At ss, 1.08 V, 105 C amplifier N's
+       cascode keeps 18.6 mV or more over 30 samples; MP_T does not
+       (design notes 19.4).
    * - Y4
      - minor
      - Row iip3_agree compares a cubic fitted at 15.8 mV per tone with a
@@ -752,8 +760,10 @@ commit ca2caba, whose cells, layout and benches are the same.
      - Compare at a level the fit did not use, inside the range where the
        products grow by 30 dB per 10 dB.
      - Row iip3_agree.
-     - Open, for the balance work that follows: 1.08 dB at typical, with
-       the products growing by 32.1 dB per 10 dB; listed.
+     - Done: the transient steps went from 80 to 40 ps, which took a
+       numerical floor off the products, the model gained a quintic, and
+       the row compares at 28.1 mV per tone, between the fit's 5 and 50 mV
+       runs (design notes 21). Row iip3_agree reads 0.27 dB at typical.
    * - Y5
      - major
      - ``make crossed`` stopped the function and wake benches unfinished at
@@ -796,7 +806,14 @@ commit ca2caba, whose cells, layout and benches are the same.
        crossing. Centring the phase and the p side's headroom over the
        whole range follow in the balance work.
      - ac with 30 samples at every crossing.
-     - Recorded and open: 10.92 and 11.38 degrees at ff and ss, 1.32 V,
-       -40 C, 1.0002 dB at ff, 1.32 V, -40 C and 1.30 dB at ss, 1.08 V,
-       105 C; ff, 1.08 V, 105 C now meets both rows. Listed in
-       signoff/pending.
+     - Partly done: MP_T at 0.2 um and 1000 um and XC_LS at 3.1 pF take
+       capacitance off outp_i and node x, so the p side lags less at
+       every corner, six Con units centre the phase at 100 MHz, and the
+       reference drawn as unit
+       instances narrows the headroom spread (design notes 19). Both rows
+       hold at the three corners and at five of the six crossings (8.34
+       and 8.22 degrees at the cold ones). At ss, 1.08 V, 105 C the gain
+       imbalance reads 1.365 dB (7 of 30 outside) and MP_T stays below
+       its saturation edge in 25 of 30 samples; both are listed in
+       signoff/pending with three seed sets showing the yield (design
+       notes 19.4).

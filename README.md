@@ -74,8 +74,9 @@ routes with estimated wire loads. The core's picture, made by
 
 The table lists every row of the sign-off configuration with its worst figure
 at each locked corner. Every figure comes from one run: the
-`signoff run signoff/jiant.toml` that `.ci/run` made in a fresh clone of
-commit 0ed376e. The Netlist column says what was simulated:
+`signoff run signoff/jiant.toml` of commit 1ba6995, whose cells, layout,
+benches and configurations are those of the final commit; `.ci/run` in a
+fresh clone of the final commit gives the same values. The Netlist column says what was simulated:
 the core extracted from its layout (capacitance only, the merged netlist
 of `make merged`), and the error
 amplifiers, the bias block and the routes between blocks as schematic. The
@@ -92,48 +93,49 @@ the model's parameters.
      from the values.csv of the last signoff run; do not edit by hand -->
 | Row | Limit | Unit | Typical | Slow | Fast | Netlist | Bench |
 |---|---|---|---|---|---|---|---|
-| gm | >= 30 | mS | 49.84 | 35.42 | 59.41 | lnta_core extracted, rest schematic | ac |
-| nf | <= 4.5 | dB | 3.757 | 3.464 | 4.308 | lnta_core extracted, rest schematic | noise |
-| s11 | <= -10 | dB | -11.32 | -11.61 | -10.92 | lnta_core extracted, rest schematic | ac |
-| gain_imbalance | <= 1 | dB | 0.6092 | 0.7627 | 0.6653 | lnta_core extracted, rest schematic | ac |
-| phase_imbalance | <= 10 | deg | 8.619 | 7.334 | 7.854 | lnta_core extracted, rest schematic | ac |
-| wake | <= 1000 | ns | 480 | 775 | 375 | lnta_core extracted, rest schematic | wake |
-| power_down | <= 10 | uA | - | - | 4.092 | lnta_core extracted, rest schematic | leak |
-| power | <= 20 | mW | 9.088 | - | - | lnta_core extracted, rest schematic | function |
-| model | <= 0.5 | dB | 0.0332 | 0.0105 | 0.0264 | model, fitted to lnta_core extracted, rest schematic | model |
-| function_typical | >= 30 | mS | 57.91 | - | - | lnta_core extracted, rest schematic | function |
-| function | >= 30 | mS | 57.91 | 46.05 | 66.25 | lnta_core extracted, rest schematic | function |
-| cmfb_stability | >= 45 | deg | 68.48 | 71.63 | 65.3 | lnta_core extracted, rest schematic | cmfb |
-| startup | >= 5 | uA | 9.835 | 6.796 | 13.65 | lnta_core extracted, rest schematic | startup |
-| nf_stretch (stretch) | <= 3.5 | dB | 3.757 (miss) | - | - | lnta_core extracted, rest schematic | noise |
-| iip3_stretch (stretch) | >= -5 | dBm | 1.533 | -5.092 (miss) | 3.382 | model, fitted to lnta_core extracted, rest schematic | model |
-| saturation | >= 0 | mV | 55.34 | 8.056 | 24.85 | lnta_core extracted, rest schematic | op |
-| bias_saturation | >= 0 | mV | 0.1323 | -46.88 (miss) | -98.88 (miss) | lnta_core extracted, rest schematic | op |
-| iip3_agree | <= 1 | dB | 1.079 (miss) | - | - | model, fitted to lnta_core extracted, rest schematic | model |
+| gm | >= 30 | mS | 50.27 | 35.96 | 59.39 | lnta_core extracted, rest schematic | ac |
+| nf | <= 4.5 | dB | 3.755 | 3.458 | 4.317 | lnta_core extracted, rest schematic | noise |
+| s11 | <= -10 | dB | -11.3 | -11.58 | -10.95 | lnta_core extracted, rest schematic | ac |
+| gain_imbalance | <= 1 | dB | 0.5125 | 0.9498 | 0.7334 | lnta_core extracted, rest schematic | ac |
+| phase_imbalance | <= 10 | deg | 5.517 | 3.111 | 5.151 | lnta_core extracted, rest schematic | ac |
+| wake | <= 1000 | ns | 505 | 765 | 335 | lnta_core extracted, rest schematic | wake |
+| power_down | <= 10 | uA | - | - | 4.697 | lnta_core extracted, rest schematic | leak |
+| power | <= 20 | mW | 9.082 | - | - | lnta_core extracted, rest schematic | function |
+| model | <= 0.5 | dB | 0.0273 | 0.0054 | 0.0186 | model, fitted to lnta_core extracted, rest schematic | model |
+| function_typical | >= 30 | mS | 58.08 | - | - | lnta_core extracted, rest schematic | function |
+| function | >= 30 | mS | 58.08 | 46.34 | 65.96 | lnta_core extracted, rest schematic | function |
+| cmfb_stability | >= 45 | deg | 68.14 | 71.92 | 64.79 | lnta_core extracted, rest schematic | cmfb |
+| startup | >= 5 | uA | 9.778 | 6.718 | 13.56 | lnta_core extracted, rest schematic | startup |
+| nf_stretch (stretch) | <= 3.5 | dB | 3.755 (miss) | - | - | lnta_core extracted, rest schematic | noise |
+| iip3_stretch (stretch) | >= -5 | dBm | 0.374 | -6.097 (miss) | 2.864 | model, fitted to lnta_core extracted, rest schematic | model |
+| saturation | >= 0 | mV | 54.28 | 7.959 | 25.32 | lnta_core extracted, rest schematic | op |
+| bias_saturation | >= 0 | mV | 23.8 | 4.83 | 18.61 | lnta_core extracted, rest schematic | op |
+| iip3_agree | <= 1 | dB | 0.266 | - | - | model, fitted to lnta_core extracted, rest schematic | model |
 <!-- results end -->
 
 Figures that the table cannot show are given below, each with its run, on
-the extracted core's merged netlist. The commits named there have the same
-cells, layout and benches as commit 0ed376e.
+the extracted core's merged netlist.
 
 | Figure | Typical | Slow | Fast | Run |
 |---|---|---|---|---|
-| pad and routing on rfin with S11 still at -10 dB or below | 300 fF (-10.19 dB) | 300 fF (-10.25 dB) | 300 fF (-10.04 dB) | `signoff sim signoff/jiant.toml pad --corner C --samples 0 --at cpad=200f,300f,400f` at commit ff0de18 |
-| noise figure at the worst crossing, ss, 1.08 V, 105 C | | 4.68 dB (miss) | | `make crossed` at commit ca2caba |
-| MP_T's saturation margin at ss, 1.08 V, 105 C | | -18.8 mV nominal, -68.1 mV worst of 30 | | `signoff sim signoff/jiant.toml op --corner slow --at temp=105 --samples 30` at commit ff0de18 |
+| pad and routing on rfin with S11 still at -10 dB or below | 300 fF (-10.17 dB) | 300 fF (-10.22 dB) | 300 fF (-10.05 dB) | `signoff sim signoff/jiant.toml pad --corner C --samples 0 --at cpad=200f,300f,400f` at commit 1ba6995 |
+| noise figure at the worst crossing, ss, 1.08 V, 105 C | | 4.674 dB (miss) | | `make crossed` at commit 1ba6995 |
+| gain imbalance at ss, 1.08 V, 105 C, worst of 30 | | 1.365 dB (miss, 7 of 30) | | `make crossed` at commit 1ba6995 |
+| MP_T's saturation margin at ss, 1.08 V, 105 C | | -27.5 mV nominal, -82.8 mV worst of 30 | | `signoff sim signoff/jiant.toml op --corner slow --at temp=105 --samples 30` at commit 1ba6995 |
 
 The crossed corners are in `doc/crossed_corners.txt` (`make crossed`). Every
 bench of a binding row ran to its end at all six crossings, the ac bench
-with 30 mismatch samples. The noise figure misses the 4.5 dB row at ss,
-1.08 V and 105 C (4.68 dB), the gain imbalance misses the 1 dB row there
-(1.30 dB, 1 of 30 samples), and at the two cold, high-supply crossings the
-phase imbalance misses the 10 degree row (10.92 and 11.38 degrees) and the
-gain imbalance reaches 1.0002 dB at ff. Each is listed in
-`signoff/pending`. The function row holds at every crossing (43.8 mS at
-the lowest, ss, 1.08 V and 105 C). The core's layout passes DRC and LVS,
-and `make merged` refuses the planted open mirror drain, in
-`signoff run signoff/jiant_core.toml` of the same CI run, which also holds
-core_gm; the core's area is 302 956 um^2.
+with 30 mismatch samples. Both imbalance rows hold at every crossing but
+one: at ss, 1.08 V and 105 C the gain imbalance reads 1.365 dB (7 of 30
+samples outside), where each sample's imbalance follows MP_T's saturation
+margin. The noise figure misses the 4.5 dB row there too (4.674 dB). Each
+is listed in `signoff/pending`, and design notes 19.4 shows that the gain
+imbalance at that crossing depends on the draws. The phase imbalance reads
+8.34 and 8.22 degrees at the cold, high-supply crossings. The function row
+holds at every crossing (44.1 mS at the lowest, ss, 1.08 V and 105 C). The
+core's layout passes DRC and LVS, and `make merged` refuses the planted
+open mirror drain, in `signoff run signoff/jiant_core.toml`, which
+`.ci/run` makes and which also holds core_gm; the core's area is 297 922 um^2.
 
 ## 2. Use
 
