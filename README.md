@@ -84,7 +84,9 @@ rows of bench model judge the real-number model, fitted in the same run to
 that netlist. Rows with mismatch hold the worst of 30 samples; `make
 results` marks a missed figure "(miss)" when it rewrites the table. Nothing is signed off until the last
 line of a run reads SIGNOFF PASS, and every row that is not met is listed in
-`signoff/pending`. The rows saturation, bias_saturation and iip3_agree are
+`signoff/pending`. `.ci/run` of the final commit ends in SIGNOFF PASS for
+both configurations; what `signoff/pending` still lists are crossings
+outside the locked corners. The rows saturation, bias_saturation and iip3_agree are
 the project's own. The datasheet, `doc/datasheet.rst`, carries the same
 table with the curves, the characteristics for integration, the layout and
 the model's parameters.
