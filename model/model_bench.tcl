@@ -17,7 +17,6 @@ proc fail {message} {
 set compare_hz   500e6
 set model_volts  0.01
 set wake_hz      200e6
-set wake_edge_s  100e-9
 set band_db      1.0
 
 # Two tones 10 MHz apart at three levels per tone at the source. The cubic
@@ -137,7 +136,7 @@ if {[catch {
     }
     set log [simulate leak benches/rigs/leak.sp]
     set power_down_ua [figure $log ipd_ua]
-    simulate wake benches/rigs/wake.sp
+    simulate wake benches/rigs/wake.sp [dict create sleep_at_s 10e-6 sleep_s 1e-6 stop_s 3e-6]
 } message]} {fail $message}
 
 # ----------------------------------------------------------------------------
@@ -234,8 +233,9 @@ if {[catch {
     set transistor_iip3 [fit::two_tone_dbm $compare_volts $products(tones_compare)]
 
     # Wake-up
-    lassign [columns [table wake.dat] {output}] wake_times wake_values
-    set settle [tone::settle_time $wake_times $wake_values $wake_hz $wake_edge_s $band_db]
+    lassign [columns [table wake.dat] {enable output}] wake_times wake_enables wake_values
+    set wake_edge [tone::last_rising_edge $wake_times $wake_enables]
+    set settle [tone::settle_time $wake_times $wake_values $wake_hz $wake_edge $band_db]
     set wake_tau [fit::wake_tau $settle $band_db]
 
     set parameters [dict create \

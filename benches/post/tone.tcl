@@ -53,6 +53,26 @@ proc tone::column {table name} {
     return [list $times $values]
 }
 
+# Last rising edge of a logic signal
+# Time of the last upward crossing of half the signal's highest value,
+# interpolated between samples. A signal that never rises through it is an
+# error.
+proc tone::last_rising_edge {times values} {
+    if {[llength $values] < 2} {error "no samples of the edge"}
+    set high [tcl::mathfunc::max {*}$values]
+    if {$high <= 0.0} {error "the signal never rises above zero"}
+    set half [expr {$high / 2.0}]
+    set edge {}
+    foreach t0 [lrange $times 0 end-1] t1 [lrange $times 1 end] \
+            x0 [lrange $values 0 end-1] x1 [lrange $values 1 end] {
+        if {$x0 < $half && $x1 >= $half} {
+            set edge [expr {$t0 + ($half - $x0) / ($x1 - $x0) * ($t1 - $t0)}]
+        }
+    }
+    if {$edge eq ""} {error "no rising edge through [format %.3g $half]"}
+    return $edge
+}
+
 # Single-bin Fourier phasor
 # Trapezoidal integral of x(t) exp(-j w t) over [start, stop], so the window
 # should hold a whole number of periods. Returns the real and imaginary parts

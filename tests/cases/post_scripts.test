@@ -6,14 +6,18 @@ package require tcltest
 namespace import ::tcltest::*
 set post [file join [file dirname [file normalize [info script]]] .. .. benches post]
 
-# Write a table of the given columns, each a procedure of time
+# Write a table of the given columns, each a procedure of time named as its
+# column or given as {column procedure}
 proc write_table {name stop step columns} {
-    set text "time [join $columns { }]\n"
+    set text "time [join [lmap column $columns {lindex $column 0}] { }]\n"
     set count [expr {int(round($stop / $step))}]
     for {set k 0} {$k <= $count} {incr k} {
         set t [expr {$k * $step}]
         set row [list [format %.6e $t]]
-        foreach column $columns {lappend row [format %.9e [$column $t]]}
+        foreach column $columns {
+            set procedure [lindex $column end]
+            lappend row [format %.9e [$procedure $t]]
+        }
         append text [join $row " "] \n
     }
     return [makeFile $text $name]
@@ -56,13 +60,44 @@ test function-short-run {a run that stops before the window fails} -setup {
 } -returnCodes error -match glob -result {*outside the data*}
 
 # wake_settle.tcl
+# en rises at 100 ns in 100 ps
+proc enable {t} {expr {1.2 * min(1.0, max(0.0, ($t - 100e-9) / 100e-12))}}
+
 test wake-known {a tone that reaches full amplitude at 400 ns settles 300 ns after the 100 ns edge} -setup {
+    set path [write_table wake.dat 1.5e-6 25e-12 {enable output}]
+} -body {
+    exec tclsh [file join $post wake_settle.tcl] $path
+} -cleanup {
+    removeFile wake.dat
+} -result "edge_ns = 100.05\nsettle_ns = 300.0"
+
+# en up at 100 ns, down from 1.3 to 1.5 us; the tone drops with it and
+# reaches full amplitude again at 2.2 us
+proc enable_twice {t} {
+    if {$t >= 1.3e-6 && $t < 1.5e-6} {return 0.0}
+    if {$t >= 1.5e-6} {return [expr {1.2 * min(1.0, ($t - 1.5e-6) / 100e-12)}]}
+    enable $t
+}
+proc output_twice {t} {
+    set amplitude [expr {$t < 400e-9 || ($t >= 1.3e-6 && $t < 2.2e-6) ? 0.2 : 1.0}]
+    expr {$amplitude * 1e-3 * sin(2 * $::pi * 200e6 * $t)}
+}
+
+test wake-second-edge {a second wake is timed from the second rising edge, 700 ns} -setup {
+    set path [write_table wake.dat 3.5e-6 25e-12 {{enable enable_twice} {output output_twice}}]
+} -body {
+    exec tclsh [file join $post wake_settle.tcl] $path
+} -cleanup {
+    removeFile wake.dat
+} -result "edge_ns = 1500.05\nsettle_ns = 700.0"
+
+test wake-no-enable {a table without the enable column fails} -setup {
     set path [write_table wake.dat 1.5e-6 25e-12 {output}]
 } -body {
     exec tclsh [file join $post wake_settle.tcl] $path
 } -cleanup {
     removeFile wake.dat
-} -result "settle_ns = 300.0"
+} -returnCodes error -match glob -result {*no column enable*}
 
 # Amplitude still rising by 0.3 dB over the last 50 ns of a 1.5 us run
 proc creeping {t} {
@@ -73,7 +108,7 @@ proc creeping {t} {
 test wake-not-settled {a tone whose last ten periods spread by 0.3 dB fails} -setup {
     rename output settled
     rename creeping output
-    set path [write_table wake.dat 1.5e-6 25e-12 {output}]
+    set path [write_table wake.dat 1.5e-6 25e-12 {enable output}]
 } -body {
     exec tclsh [file join $post wake_settle.tcl] $path
 } -cleanup {

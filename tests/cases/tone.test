@@ -105,6 +105,46 @@ test settle-short {a run that ends too soon is an error} -body {
     tone::settle_time $times $values 200e6 0 1.0
 } -returnCodes error -match glob -result {*periods after the edge*}
 
+# Rising edges
+# en low, up at 100 ns, down at 1.3 us and up again at 1.5 us, 100 ps edges
+proc enable {t} {
+    set level 1.2
+    foreach {start rise} {100e-9 1 1.3e-6 -1 1.5e-6 1} {
+        if {$t >= $start} {set on [expr {$rise > 0}]; set from $start}
+    }
+    if {![info exists on]} {return 0.0}
+    set ramp [expr {min(1.0, ($t - $from) / 100e-12)}]
+    return [expr {$level * ($on ? $ramp : 1.0 - $ramp)}]
+}
+
+proc samples {procedure stop step} {
+    set times {}
+    set values {}
+    for {set k 0} {$k <= int(round($stop / $step))} {incr k} {
+        lappend times [expr {$k * $step}]
+        lappend values [$procedure [expr {$k * $step}]]
+    }
+    return [list $times $values]
+}
+
+test edge-second {the second rising edge is taken, not the first or the falling one} -body {
+    lassign [samples enable 2e-6 25e-12] times values
+    format %.2f [expr {1e9 * [tone::last_rising_edge $times $values]}]
+} -result 1500.05
+
+test edge-single {a single edge at 100 ns reads at its middle} -body {
+    lassign [samples enable 1e-6 25e-12] times values
+    format %.2f [expr {1e9 * [tone::last_rising_edge $times $values]}]
+} -result 100.05
+
+test edge-none {a signal that stays low has no edge} -body {
+    tone::last_rising_edge {0 1e-9 2e-9} {0 0 0}
+} -returnCodes error -match glob -result {*never rises*}
+
+test edge-high {a signal that starts high and only falls has no rising edge} -body {
+    tone::last_rising_edge {0 1e-9 2e-9 3e-9} {1.2 1.2 0 0}
+} -returnCodes error -match glob -result {no rising edge*}
+
 # Tables
 test table-garbled {a row with text is an error} -setup {
     set path [makeFile "time x\n0 1\n1e-9 oops\n2e-9 3\n" garbled.dat]
