@@ -4,7 +4,7 @@
 
 CONFIG  := signoff/jiant.toml
 CONFIGS := signoff/jiant.toml signoff/jiant_core.toml
-BENCHES := ac noise wake leak function cmfb startup model
+BENCHES := ac noise wake rewake leak function cmfb startup model
 CORNERS := typical slow fast
 RUN     := build/signoff/jiant
 MERGED  := build/merged/lnta_core.spice

@@ -16,6 +16,7 @@ XMEN2P  enbuf   enb     vdd     vdd  sg13_lv_pmos  w=1u    l=0.13u  ng=1    $ mi
 * rppd keeps the pulse within 400 to 570 ns over corners, rhigh spread 2:1
 XRDLY   enbuf   dly     vss  rppd      w=0.5u  l=317u                       $ 160 kohm
 XCDLY   dly     vss          cap_cmim  w=51.6u l=51.6u                      $ 4 pF, 480 ns pulse
+XMDLC   dly     enb     vss     vss  sg13_lv_nmos  w=2u    l=0.13u  ng=1    $ empties XCDLY when en falls, so a short sleep still presets
 
 XMDL1N  dlyb    dly     vss     vss  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1    $ minimum inverter
 XMDL1P  dlyb    dly     vdd     vdd  sg13_lv_pmos  w=1u    l=0.13u  ng=1    $ minimum inverter

@@ -132,6 +132,10 @@ XMN_I2    en_d    en_b     vss     vss     sg13_lv_nmos  w=0.5u l=0.13u ng=1
 XR_DLY    en_d    dly      vss     rppd  w=0.5u l=96u                           $ 50 kohm
 XC_DLY    dly     vss      cap_cmim  w=57u l=56u m=2                          $ 9.6 pF, pulse about 290 ns
 
+* XC_DLY is emptied as soon as en falls, so that every enable edge gives a
+* whole precharge pulse, whatever the power-down before it.
+XMN_DLYC  dly     en_b     vss     vss     sg13_lv_nmos  w=2u   l=0.13u ng=1    $ dly below 0.3 V 16 ns after en falls at slow
+
 XMP_I3    dly_b   dly      vdd     vdd     sg13_lv_pmos  w=1u   l=0.5u  ng=1    $ long to limit crowbar current on the slow edge
 XMN_I3    dly_b   dly      vss     vss     sg13_lv_nmos  w=0.5u l=0.5u  ng=1
 
@@ -151,8 +155,6 @@ XMN_I4    pre     pre_b    vss     vss     sg13_lv_nmos  w=2u   l=0.13u ng=1
 * point while the pulse is high, so the external DC block charges through a
 * low resistance and is released within 15 mV of its final value. XR_SINK
 * stays in place, because the copy sets the level and the sink matches it.
-* A second enable edge less than about 0.5 us after en falls gives a shorter
-* pulse, because XC_DLY discharges through XR_DLY.
 XMP_PSW   pf_d    pre_b    vdd     vdd     sg13_lv_pmos  w=120u l=0.13u ng=10   $ follower supply switch
 XMN_PF    pf_d    vg_pf    pc      vss     sg13_lv_nmos  w=336u l=0.13u ng=56   $ 28 CG replicas, MN_CG density
 XR_PS     pc      vss      vss     rppd  w=1u   l=21u  m=28                       $ 28 bias replica resistors

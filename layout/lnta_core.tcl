@@ -768,6 +768,7 @@ row {
         mos XMN_NA    pre_b        en       nand     1    0.13  1
         mos XMN_NB    nand         dly_b    vss      1    0.13  1
         mos XMN_I4    pre          pre_b    vss      2    0.13  1
+        mos XMN_DLYC  dly          en_b     vss      2    0.13  1
     }
     group pmos vdd {
         mos XMP_I1    en_b     en       vdd   1    0.13  1

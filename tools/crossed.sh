@@ -9,7 +9,8 @@
 # corner covers: four supply and temperature crossings of the locked
 # process corners, and the passives crossed against the transistors
 # (crossed/jiant_passives.toml). Every bench that a binding row of the
-# specification uses runs once per crossing, in its own folder, at most
+# specification uses, and the rewake bench that holds the wake row after a
+# short power-down, runs once per crossing, in its own folder, at most
 # eight at a time, one ngspice thread each. The ac bench also runs the 30
 # mismatch samples of the imbalance rows; the others run without mismatch.
 # Each row that a run judges is recorded with its verdict. The model bench
@@ -25,7 +26,7 @@ rm -rf "$work"
 mkdir -p "$work"
 
 # The long transients start first, so that the short runs fill in around them
-benches="function wake noise ac op leak cmfb startup"
+benches="function rewake wake noise ac op leak cmfb startup"
 crossings=(
     "signoff/jiant.toml|slow --at temp=105"
     "signoff/jiant.toml|fast --at vdd=1.08"

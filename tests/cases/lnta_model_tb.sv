@@ -252,6 +252,16 @@ module lnta_model_tb;
         #(STEP_PS);
         unknown_allowed = 0;
         #20000;
+
+        // Wake again after 200 ns of power-down, as slowly as the first time
+        #180000;
+        en = 1'b1;
+        #(0.5 * dut.wake_tau * 1e12 - 2000);
+        amplitude(2e-9, early);
+        #(2.0 * dut.wake_tau * 1e12);
+        amplitude(2e-9, late);
+        check(early < 0.891 * measured * VOLTS, "settled too early after a short power-down");
+        check(late > 0.891 * measured * VOLTS, "not settled within the fitted time after a short power-down");
     endtask
 
     initial begin
