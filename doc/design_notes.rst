@@ -1824,3 +1824,117 @@ stopping the bench, because a fifth order shows there already. The
 +/- 1 dB window now applies where the row compares (typical), and the
 other corners keep the +/- 4 dB window that tells a cubic from the floor
 or a settling bias.
+
+22. Wake after a short power-down
+=================================
+
+22.1 Neither pulse fired after 200 ns of sleep
+----------------------------------------------
+
+The wake bench raised en once, from a power-down with the DC block
+discharged and every timer at zero. The rewake bench raises en at 100 ns,
+drops it at 1.3 us for 200 ns and raises it again, with the same source,
+load, tone and settling measure. On the circuit of commit 19b4196 at
+typical (merged netlist of the drawn core, other blocks schematic) the gain
+was still 0.9 dB below its final value 2.9 us after the second edge, and
+moved by 7.7 dB over the last microsecond, so the bench gave no settling
+time. 1.5 us after the edge the tone was still 19 dB below its final
+value.
+
+Both enable pulses are timed by RC delays that were reset only through
+their own resistors when en fell: XR_DLY and XC_DLY in lnta_core (50 kohm,
+9.6 pF, the rfin precharge) and XRDLY and XCDLY in lnta_cmfb (160 kohm,
+4 pF, the amplifiers' preset). After a sleep shorter than about 0.7 RC, dly
+was still above the inverter threshold when en rose again, so neither pulse
+fired. The amplifiers then slewed vcmfb_n and vcmfb_p down from vdd with
+their small output currents, the failure of section 2.4, and the DC block
+on rfin was not recharged. A sleep a little longer gave truncated pulses.
+
+A 2 um / 0.13 um NMOS from each dly node to vss, gated by the inverted
+enable (XMN_DLYC on en_b in lnta_core, XMDLC on enb in lnta_cmfb), now
+empties both timers as en falls. In a rewake run with dly saved, dly fell
+below 0.3 V 11 ns (typical) and 16 ns (slow) after en fell in the core,
+and 4 and 6 ns in lnta_cmfb, and the precharge pulse after the second
+edge lasted 292.6 ns at typical against 292.7 ns after the first. In
+power-down dly and en_d are both low, so the clamp's channel carries no
+current, and row power_down moved from 4.697 to 4.698 uA at fast.
+
+22.2 Figures after the fix
+--------------------------
+
+``signoff sim signoff/jiant.toml rewake wake --corner typical,slow,fast
+--samples 0`` and the same rewake bench with ``--at
+sleep_s=5n,20n,50n,100n,500n,1u``, on the cells and layout of commit
+f35b9fe (merged netlist of the drawn core, other blocks schematic), gave
+the settling times below in ns, one column a sleep length. The first wake
+did not change (505, 765 and 335 ns, as before the fix).
+
+=========  =====  =====  =====  ======  ======  ======  =====
+Corner     5 ns   20 ns  50 ns  100 ns  200 ns  500 ns  1 us
+=========  =====  =====  =====  ======  ======  ======  =====
+typical    535    415    455    465     465     490     500
+slow       595    840    785    795     770     770     770
+fast       425    295    310    310     315     325     330
+=========  =====  =====  =====  ======  ======  ======  =====
+
+The slowest second wake, 840 ns at slow after 20 ns of sleep, is 75 ns
+slower than the first. A 5 ns sleep is shorter than the core's clamp needs
+to bring dly below 0.3 V, and the gain still settled within 595 ns. The
+model restarts its wake envelope at every rising edge of en, so its second
+wake equals its first, to which wake_tau is fitted. That lies within 90 ns
+of the transistors' second wake at every corner and sleep above.
+
+The sign-off run of f35b9fe kept every row, but moved the mismatch rows:
+the gain imbalance at slow reads 0.993 dB worst of 30 (0.950 dB at
+1ba6995), the phase imbalance at typical 5.21 degrees (5.52), and row
+saturation at slow 11.3 mV (8.0). The nominal ac figures at slow are the
+same to 0.0001 dB (gain imbalance 0.596 dB). The kit's models draw their
+mismatch with agauss as each instance is expanded, so the two added
+transistors moved the draws of the devices after them in the netlist.
+
+22.3 Crossings after the fix
+----------------------------
+
+``make crossed`` at commit f35b9fe ran the rewake bench at the six
+crossings as well: 695, 470, 295, 555, 515 and 420 ns at ss 1.08 V 105 C,
+ff 1.08 V 105 C, ff 1.32 V -40 C, ss 1.32 V -40 C, ss with bcs passives
+and ff with wcs passives, each within 45 ns of the first wake there. Every
+nominal figure of the other benches agreed with the record of 1ba6995 to
+the fourth digit, but the power-down current, which rose by 0.01 to
+1.4 nA (3 percent of the 18 nA at ff, 1.32 V, -40 C). The gain imbalance at the two hot, low-supply crossings
+moved with the draws: 1.606 dB at ss (2 of 30 samples outside) and
+1.016 dB at ff (1 of 30 outside), where 1ba6995 read 1.365 dB (7 outside)
+and 0.957 dB (none). The same 30 decks of each circuit run again with
+every seed moved by 100 and by 200 read as below, worst of 30 with the
+samples above 1 dB.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Crossing and circuit
+     - Seeds as signoff
+     - Seeds + 100
+     - Seeds + 200
+   * - ss, 1.08 V, 105 C, commit 1ba6995
+     - 1.365 dB, 7 out
+     - 1.291 dB, 3 out
+     - 1.690 dB, 2 out
+   * - ss, 1.08 V, 105 C, commit f35b9fe
+     - 1.606 dB, 2 out
+     - 1.279 dB, 6 out
+     - 1.394 dB, 3 out
+   * - ff, 1.08 V, 105 C, commit 1ba6995
+     - 0.957 dB, 0 out
+     - 0.954 dB, 0 out
+     - 1.146 dB, 1 out
+   * - ff, 1.08 V, 105 C, commit f35b9fe
+     - 1.016 dB, 1 out
+     - 0.969 dB, 0 out
+     - 0.918 dB, 0 out
+
+Both circuits miss at ss for every seed set and at ff for one of three,
+so the ff crossing joins the yield question of section 19.4 in
+signoff/pending. MP_T's margin at ss, 1.08 V, 105 C over 30 samples now
+reads -86.1 to 19.0 mV, 29 below zero (-82.8 to 11.1 mV, 25 below zero,
+at 1ba6995), around the same nominal -27.5 mV.

@@ -817,3 +817,27 @@ commit ca2caba, whose cells, layout and benches are the same.
        its saturation edge in 25 of 30 samples; both are listed in
        signoff/pending with three seed sets showing the yield (design
        notes 19.4).
+
+9. Case found after the sign-off
+================================
+
+The case below was found with the rewake bench after the sign-off of
+commit 17a7a87.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 26 26 18 18
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - Status
+   * - Z1
+     - major
+     - After 200 ns of power-down neither enable pulse fired, and at
+       typical the gain had not settled 2.9 us after en rose.
+     - Both timers cleared while en is low.
+     - Row rewake.
+     - Done (design notes 22).

@@ -74,7 +74,7 @@ routes with estimated wire loads. The core's picture, made by
 
 The table lists every row of the sign-off configuration with its worst figure
 at each locked corner. Every figure comes from one run: the
-`signoff run signoff/jiant.toml` of commit 1ba6995, whose cells, layout,
+`signoff run signoff/jiant.toml` of commit f35b9fe, whose cells, layout,
 benches and configurations are those of the final commit; `.ci/run` in a
 fresh clone of the final commit gives the same values. The Netlist column says what was simulated:
 the core extracted from its layout (capacitance only, the merged netlist
@@ -86,8 +86,13 @@ results` marks a missed figure "(miss)" when it rewrites the table. Nothing is s
 line of a run reads SIGNOFF PASS, and every row that is not met is listed in
 `signoff/pending`. `.ci/run` of the final commit ends in SIGNOFF PASS for
 both configurations; what `signoff/pending` still lists are crossings
-outside the locked corners. The rows saturation, bias_saturation and iip3_agree are
-the project's own. The datasheet, `doc/datasheet.rst`, carries the same
+outside the locked corners. The rows saturation, bias_saturation, rewake
+and iip3_agree are the project's own. Row rewake holds row wake's limit
+after en rises again from 200 ns of power-down. The gain imbalance at slow
+reads 0.993 dB, 0.043 dB above the 0.950 dB of commit 1ba6995 with the
+same nominal figure (0.596 dB): ngspice takes the kit's mismatch draws
+instance by instance in netlist order, so the two transistors added in
+f35b9fe moved the draws of the devices after them. The datasheet, `doc/datasheet.rst`, carries the same
 table with the curves, the characteristics for integration, the layout and
 the model's parameters.
 
@@ -98,10 +103,10 @@ the model's parameters.
 | gm | >= 30 | mS | 50.27 | 35.96 | 59.39 | lnta_core extracted, rest schematic | ac |
 | nf | <= 4.5 | dB | 3.755 | 3.458 | 4.317 | lnta_core extracted, rest schematic | noise |
 | s11 | <= -10 | dB | -11.3 | -11.58 | -10.95 | lnta_core extracted, rest schematic | ac |
-| gain_imbalance | <= 1 | dB | 0.5125 | 0.9498 | 0.7334 | lnta_core extracted, rest schematic | ac |
-| phase_imbalance | <= 10 | deg | 5.517 | 3.111 | 5.151 | lnta_core extracted, rest schematic | ac |
+| gain_imbalance | <= 1 | dB | 0.5313 | 0.9926 | 0.6831 | lnta_core extracted, rest schematic | ac |
+| phase_imbalance | <= 10 | deg | 5.212 | 3.307 | 4.995 | lnta_core extracted, rest schematic | ac |
 | wake | <= 1000 | ns | 505 | 765 | 335 | lnta_core extracted, rest schematic | wake |
-| power_down | <= 10 | uA | - | - | 4.697 | lnta_core extracted, rest schematic | leak |
+| power_down | <= 10 | uA | - | - | 4.698 | lnta_core extracted, rest schematic | leak |
 | power | <= 20 | mW | 9.082 | - | - | lnta_core extracted, rest schematic | function |
 | model | <= 0.5 | dB | 0.0273 | 0.0054 | 0.0186 | model, fitted to lnta_core extracted, rest schematic | model |
 | function_typical | >= 30 | mS | 58.08 | - | - | lnta_core extracted, rest schematic | function |
@@ -110,9 +115,10 @@ the model's parameters.
 | startup | >= 5 | uA | 9.778 | 6.718 | 13.56 | lnta_core extracted, rest schematic | startup |
 | nf_stretch (stretch) | <= 3.5 | dB | 3.755 (miss) | - | - | lnta_core extracted, rest schematic | noise |
 | iip3_stretch (stretch) | >= -5 | dBm | 0.374 | -6.097 (miss) | 2.864 | model, fitted to lnta_core extracted, rest schematic | model |
-| saturation | >= 0 | mV | 54.28 | 7.959 | 25.32 | lnta_core extracted, rest schematic | op |
-| bias_saturation | >= 0 | mV | 23.8 | 4.83 | 18.61 | lnta_core extracted, rest schematic | op |
-| iip3_agree | <= 1 | dB | 0.266 | - | - | model, fitted to lnta_core extracted, rest schematic | model |
+| saturation | >= 0 | mV | 57.79 | 11.29 | 28.69 | lnta_core extracted, rest schematic | op |
+| bias_saturation | >= 0 | mV | 21.92 | 5.007 | 13.05 | lnta_core extracted, rest schematic | op |
+| rewake | <= 1000 | ns | 465 | 770 | 315 | lnta_core extracted, rest schematic | rewake |
+| iip3_agree | <= 1 | dB | 0.268 | - | - | model, fitted to lnta_core extracted, rest schematic | model |
 <!-- results end -->
 
 Figures that the table cannot show are given below, each with its run, on
@@ -120,21 +126,26 @@ the extracted core's merged netlist.
 
 | Figure | Typical | Slow | Fast | Run |
 |---|---|---|---|---|
-| pad and routing on rfin with S11 still at -10 dB or below | 300 fF (-10.17 dB) | 300 fF (-10.22 dB) | 300 fF (-10.05 dB) | `signoff sim signoff/jiant.toml pad --corner C --samples 0 --at cpad=200f,300f,400f` at commit 1ba6995 |
-| noise figure at the worst crossing, ss, 1.08 V, 105 C | | 4.674 dB (miss) | | `make crossed` at commit 1ba6995 |
-| gain imbalance at ss, 1.08 V, 105 C, worst of 30 | | 1.365 dB (miss, 7 of 30) | | `make crossed` at commit 1ba6995 |
-| MP_T's saturation margin at ss, 1.08 V, 105 C | | -27.5 mV nominal, -82.8 mV worst of 30 | | `signoff sim signoff/jiant.toml op --corner slow --at temp=105 --samples 30` at commit 1ba6995 |
+| pad and routing on rfin with S11 still at -10 dB or below | 300 fF (-10.17 dB) | 300 fF (-10.22 dB) | 300 fF (-10.05 dB) | `signoff sim signoff/jiant.toml pad --corner C --samples 0 --at cpad=200f,300f,400f` at commit f35b9fe |
+| slowest second wake after 5 ns to 1 us of power-down | 535 ns (5 ns) | 840 ns (20 ns) | 425 ns (5 ns) | `signoff sim signoff/jiant.toml rewake --corner C --samples 0 --at sleep_s=5n,20n,50n,100n,500n,1u` at commit f35b9fe |
+| noise figure at the worst crossing, ss, 1.08 V, 105 C | | 4.674 dB (miss) | | `make crossed` at commit f35b9fe |
+| gain imbalance at ss, 1.08 V, 105 C, worst of 30 | | 1.606 dB (miss, 2 of 30) | | `make crossed` at commit f35b9fe |
+| gain imbalance at ff, 1.08 V, 105 C, worst of 30 | | | 1.016 dB (miss, 1 of 30) | `make crossed` at commit f35b9fe |
+| MP_T's saturation margin at ss, 1.08 V, 105 C | | -27.5 mV nominal, -86.1 mV worst of 30 | | `signoff sim signoff/jiant.toml op --corner slow --at temp=105 --samples 30` at commit f35b9fe |
 
 The crossed corners are in `doc/crossed_corners.txt` (`make crossed`). Every
-bench of a binding row ran to its end at all six crossings, the ac bench
-with 30 mismatch samples. Both imbalance rows hold at every crossing but
-one: at ss, 1.08 V and 105 C the gain imbalance reads 1.365 dB (7 of 30
-samples outside), where each sample's imbalance follows MP_T's saturation
-margin. The noise figure misses the 4.5 dB row there too (4.674 dB). Each
-is listed in `signoff/pending`, and design notes 19.4 shows that the gain
-imbalance at that crossing depends on the draws. The phase imbalance reads
-8.34 and 8.22 degrees at the cold, high-supply crossings. The function row
-holds at every crossing (44.1 mS at the lowest, ss, 1.08 V and 105 C). The
+bench of a binding row, and the rewake bench, ran to its end at all six
+crossings, the ac bench with 30 mismatch samples. The phase imbalance
+holds at every crossing, with 8.02 and 7.73 degrees at the cold,
+high-supply ones. The gain imbalance holds at four: at the hot, low-supply
+crossings it reads 1.606 dB at ss (2 of 30 samples outside) and 1.016 dB
+at ff (1 of 30), where each sample's imbalance follows MP_T's saturation
+margin. The noise figure misses the 4.5 dB row at ss, 1.08 V and 105 C
+(4.674 dB). Each is listed in `signoff/pending`, and design notes 19.4
+and 22.3 show that the gain imbalance at those crossings depends on the
+draws. Rows wake and rewake hold at every crossing (at most 715 and
+695 ns), and the function row too (44.1 mS at the lowest, ss, 1.08 V and
+105 C). The
 core's layout passes DRC and LVS, and `make merged` refuses the planted
 open mirror drain, in `signoff run signoff/jiant_core.toml`, which
 `.ci/run` makes and which also holds core_gm; the core's area is 297 922 um^2.
@@ -146,7 +157,7 @@ in one `signoff sim` call on 8 cores (`JOBS=N` for another count), with 30
 mismatch samples where a row has them, then prints the whole results table
 for that corner with every missed row marked "(miss)" (the other corners
 read "not run"). It exits non-zero after the table if any row missed. It
-took 4 minutes (237 s) on 8 cores with nothing else running. `make layout` draws the
+took 6 minutes (337 s) on 8 cores with nothing else running. `make layout` draws the
 core into build/layout/ from its script, `make merged` writes its merged
 netlist into build/merged/, and `make picture` redraws
 doc/lnta_core_layout.png.
@@ -164,7 +175,7 @@ that made it.
 | Target | Record |
 |---|---|
 | `make op` | every core device's saturation margin, and those of the bias and amplifier devices that set currents, at each corner, in `doc/op_margins.txt` |
-| `make crossed` | every bench of a binding row once at the six crossings of the supply, temperature and passive corners that no locked corner covers, the ac bench with 30 mismatch samples, with each row's verdict, in `doc/crossed_corners.txt` (11 minutes on 8 cores) |
+| `make crossed` | every bench of a binding row, and the rewake bench, once at the six crossings of the supply, temperature and passive corners that no locked corner covers, the ac bench with 30 mismatch samples, with each row's verdict, in `doc/crossed_corners.txt` (10 minutes on 8 cores) |
 | `make characteristics` | the datasheet's characteristics for integration (output impedance, pin capacitances, rfin level, compression, isolation, supply rejection) |
 | `make baseband-curve` | the datasheet's curve of Gm through the mixer against the baseband's impedance |
 | `make results`, `make datasheet` | the results tables of this README and of the datasheet from the last sign-off run |
