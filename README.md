@@ -165,9 +165,9 @@ doc/lnta_core_layout.png.
 `make check` is what CI runs: the project's own tests of the bench
 measurements, the model fit, the tables and the model in Icarus
 (`tclsh tests/run_cases.tcl`), the layout and its merged netlist, then
-`signoff run` on signoff/jiant.toml and signoff/jiant_core.toml. `.ci/run`,
-which runs it in a fresh clone, took 7 minutes (407 s) on 8 cores with nothing else
-running.
+`signoff run` on signoff/jiant.toml and signoff/jiant_core.toml. `.ci/run`
+prints signoff/pending and then runs it. In a fresh clone of commit
+c028f93 it took 9.5 minutes (569 s) on 8 cores with nothing else running.
 
 The longer records are make targets outside CI, each written with the run
 that made it.
