@@ -87,8 +87,9 @@ results:
 	tclsh tools/results_table.tcl --readme README.md $(RUN)/spec/values.csv \
 		signoff/jiant.limits.toml signoff/jiant.toml
 
-# Every binding row's bench once at the crossings of the specification's
-# ranges that no locked corner covers; the figures go to doc/crossed_corners.txt
+# Every binding row's bench once at six crossings of the specification's
+# ranges that no locked corner covers, all with slow or fast transistors;
+# the figures go to doc/crossed_corners.txt
 crossed: merged
 	tools/crossed.sh doc/crossed_corners.txt
 

@@ -1877,9 +1877,10 @@ slow       595    840    785    795     770     770     770
 fast       425    295    310    310     315     325     330
 =========  =====  =====  =====  ======  ======  ======  =====
 
-The slowest second wake, 840 ns at slow after 20 ns of sleep, is 75 ns
-slower than the first. A 5 ns sleep is shorter than the core's clamp needs
-to bring dly below 0.3 V, and the gain still settled within 595 ns. The
+The slowest of these points, 840 ns at slow after 20 ns of sleep, is
+75 ns slower than the first wake. A 5 ns sleep is shorter than the core's
+clamp needs to bring dly below 0.3 V, and the gain still settled within
+595 ns. The
 model restarts its wake envelope at every rising edge of en, so its second
 wake equals its first, to which wake_tau is fitted. That lies within 90 ns
 of the transistors' second wake at every corner and sleep above.

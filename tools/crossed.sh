@@ -5,9 +5,10 @@
 #
 # Usage: tools/crossed.sh OUT_FILE
 #
-# The crossings are the corners of the specification's ranges that no locked
-# corner covers: four supply and temperature crossings of the locked
-# process corners, and the passives crossed against the transistors
+# The crossings are six of the corners of the specification's ranges that no
+# locked corner covers, all with slow or fast transistors: four supply and
+# temperature crossings of the locked process corners, and the passives
+# crossed against the transistors
 # (crossed/jiant_passives.toml). Every bench that a binding row of the
 # specification uses, and the rewake bench that holds the wake row after a
 # short power-down, runs once per crossing, in its own folder, at most

@@ -127,11 +127,14 @@ the extracted core's merged netlist.
 | Figure | Typical | Slow | Fast | Run |
 |---|---|---|---|---|
 | pad and routing on rfin with S11 still at -10 dB or below | 300 fF (-10.17 dB) | 300 fF (-10.22 dB) | 300 fF (-10.05 dB) | `signoff sim signoff/jiant.toml pad --corner C --samples 0 --at cpad=200f,300f,400f` at commit f35b9fe |
-| slowest second wake after 5 ns to 1 us of power-down | 535 ns (5 ns) | 840 ns (20 ns) | 425 ns (5 ns) | `signoff sim signoff/jiant.toml rewake --corner C --samples 0 --at sleep_s=5n,20n,50n,100n,500n,1u` at commit f35b9fe |
+| slowest second wake of the sleeps swept, 5, 20, 50, 100, 500 ns and 1 us | 535 ns (5 ns) | 840 ns (20 ns) | 425 ns (5 ns) | `signoff sim signoff/jiant.toml rewake --corner C --samples 0 --at sleep_s=5n,20n,50n,100n,500n,1u` at commit f35b9fe |
 | noise figure at the worst crossing, ss, 1.08 V, 105 C | | 4.674 dB (miss) | | `make crossed` at commit f35b9fe |
 | gain imbalance at ss, 1.08 V, 105 C, worst of 30 | | 1.606 dB (miss, 2 of 30) | | `make crossed` at commit f35b9fe |
 | gain imbalance at ff, 1.08 V, 105 C, worst of 30 | | | 1.016 dB (miss, 1 of 30) | `make crossed` at commit f35b9fe |
 | MP_T's saturation margin at ss, 1.08 V, 105 C | | -27.5 mV nominal, -86.1 mV worst of 30 | | `signoff sim signoff/jiant.toml op --corner slow --at temp=105 --samples 30` at commit f35b9fe |
+
+Sleeps between 5 and 20 ns give slower second wakes than the swept points
+at typical and slow, still within 1 us.
 
 The crossed corners are in `doc/crossed_corners.txt` (`make crossed`). Every
 bench of a binding row, and the rewake bench, ran to its end at all six
@@ -140,8 +143,9 @@ holds at every crossing, with 8.02 and 7.73 degrees at the cold,
 high-supply ones. The gain imbalance holds at four: at the hot, low-supply
 crossings it reads 1.606 dB at ss (2 of 30 samples outside) and 1.016 dB
 at ff (1 of 30), where each sample's imbalance follows MP_T's saturation
-margin. The noise figure misses the 4.5 dB row at ss, 1.08 V and 105 C
-(4.674 dB). Each is listed in `signoff/pending`, and design notes 19.4
+margin, and it misses at typical, 1.08 V and 105 C too, which `make
+crossed` does not run. The noise figure misses the 4.5 dB row at ss,
+1.08 V and 105 C (4.674 dB). Each is listed in `signoff/pending`, and design notes 19.4
 and 22.3 show that the gain imbalance at those crossings depends on the
 draws. Rows wake and rewake hold at every crossing (at most 715 and
 695 ns), and the function row too (44.1 mS at the lowest, ss, 1.08 V and
@@ -175,7 +179,7 @@ that made it.
 | Target | Record |
 |---|---|
 | `make op` | every core device's saturation margin, and those of the bias and amplifier devices that set currents, at each corner, in `doc/op_margins.txt` |
-| `make crossed` | every bench of a binding row, and the rewake bench, once at the six crossings of the supply, temperature and passive corners that no locked corner covers, the ac bench with 30 mismatch samples, with each row's verdict, in `doc/crossed_corners.txt` (10 minutes on 8 cores) |
+| `make crossed` | every bench of a binding row, and the rewake bench, once at six of the crossings of the supply, temperature and passive corners that no locked corner covers, all with slow or fast transistors, the ac bench with 30 mismatch samples, with each row's verdict, in `doc/crossed_corners.txt` (10 minutes on 8 cores) |
 | `make characteristics` | the datasheet's characteristics for integration (output impedance, pin capacitances, rfin level, compression, isolation, supply rejection) |
 | `make baseband-curve` | the datasheet's curve of Gm through the mixer against the baseband's impedance |
 | `make results`, `make datasheet` | the results tables of this README and of the datasheet from the last sign-off run |
