@@ -132,8 +132,10 @@ XMN_I2    en_d    en_b     vss     vss     sg13_lv_nmos  w=0.5u l=0.13u ng=1
 XR_DLY    en_d    dly      vss     rppd  w=0.5u l=96u                           $ 50 kohm
 XC_DLY    dly     vss      cap_cmim  w=57u l=56u m=2                          $ 9.6 pF, pulse about 290 ns
 
-* XC_DLY is emptied as soon as en falls, so that every enable edge gives a
-* whole precharge pulse, whatever the power-down before it.
+* XC_DLY is emptied as en falls, so that the next enable edge gives a whole
+* precharge pulse (292.6 ns after 200 ns of power-down at typical, 292.7 ns
+* after the first edge); a power-down too short for the clamp to empty dly
+* leaves it higher and the pulse shorter.
 XMN_DLYC  dly     en_b     vss     vss     sg13_lv_nmos  w=2u   l=0.13u ng=1    $ dly below 0.3 V 16 ns after en falls at slow
 
 XMP_I3    dly_b   dly      vdd     vdd     sg13_lv_pmos  w=1u   l=0.5u  ng=1    $ long to limit crowbar current on the slow edge

@@ -88,11 +88,9 @@ line of a run reads SIGNOFF PASS, and every row that is not met is listed in
 both configurations; what `signoff/pending` still lists are crossings
 outside the locked corners. The rows saturation, bias_saturation, rewake
 and iip3_agree are the project's own. Row rewake holds row wake's limit
-after en rises again from 200 ns of power-down. The gain imbalance at slow
-reads 0.993 dB, 0.043 dB above the 0.950 dB of commit 1ba6995 with the
-same nominal figure (0.596 dB): ngspice takes the kit's mismatch draws
-instance by instance in netlist order, so the two transistors added in
-f35b9fe moved the draws of the devices after them. The datasheet, `doc/datasheet.rst`, carries the same
+after en rises again from 200 ns of power-down. The gain imbalance at slow,
+0.993 dB worst of 30 samples, is set by the mismatch draws; its nominal
+figure is 0.596 dB (design notes 22.2). The datasheet, `doc/datasheet.rst`, carries the same
 table with the curves, the characteristics for integration, the layout and
 the model's parameters.
 
